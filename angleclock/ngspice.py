@@ -1,0 +1,42 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
+                   r"Undefined parameter|Unable to open", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The run folder, header, netlist and conditions that signoff hands a command bench."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.name = environment["SIGNOFF_CORNER"]
+            self.seed = environment.get("SIGNOFF_SEED", "")
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing} is not set") from None
+
+
+def run(corner, name, body, title=None):
+    """Write NAME.sp in the corner's folder with its header and cells, run ngspice, return the log text."""
+    deck = corner.folder / f"{name}.sp"
+    lines = [title or f"ANGLECLOCK {name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"', body.strip(), ".end", ""]
+    deck.write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    found = ERROR.search(log)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {reason}; see {name}.log")
+    return log

@@ -1,0 +1,66 @@
+import numpy as np
+
+from . import measure, ngspice, pll
+from .waveform import read_wrdata
+
+STEP = 0.4e-6     # per control point; the ring settles within the first 0.1 us
+SETTLE = 0.15e-6
+
+
+def vco_deck(corner, points):
+    """VCO alone with its real load, control stepped through points, enabled at 10 ns."""
+    steps = []
+    for index, volts in enumerate(points):
+        start = index * STEP + (1e-9 if index else 0)
+        steps += [f"{start:.4e} {volts:.5f}", f"{(index + 1) * STEP:.4e} {volts:.5f}"]
+    stop = len(points) * STEP
+    return f"""
+vsup vdd 0 {{vdd}}
+vbench vdd_bench 0 {{vdd}}
+vcontrol control 0 pwl({' '.join(steps)})
+xcontrol_source control vctrl 0 rppd w=1u l=3.5u b=0
+ven_source en_source 0 pwl(0 0 10n 0 10.1n {{vdd}})
+xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
+xvco vctrl en clk vdd 0 vco
+xclk_load clk_load clk vdd_bench 0 sg13g2_buf_8
+xclk_wire clk 0 cparasitic c=55f
+.tran 20p {stop:.4e}
+.save v(clk)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(clk)
+wrdata vco_points.wrdata v(clk)
+.endc
+"""
+
+
+def frequencies(corner, points, name):
+    ngspice.run(corner, name, vco_deck(corner, points))
+    data = read_wrdata(corner.folder / "vco_points.wrdata", ["v(clk)"])
+    return np.array([measure.frequency(data["time"], data["v(clk)"], corner.vdd / 2, index * STEP + SETTLE, (index + 1) * STEP)
+                     for index in range(len(points))])
+
+
+def through_three(points, values, target):
+    """Control voltage where the parabola through three (control, frequency) points meets target."""
+    fit = np.polyfit(points, values - target, 2)
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-12 and points[0] - 0.1 <= root.real <= points[-1] + 0.1]
+    if not roots:
+        raise measure.MeasureError(f"no control voltage near {points[0]:.3f} to {points[-1]:.3f} V gives {target / 1e6:.1f} MHz")
+    middle = np.interp(target, values[::-1], np.asarray(points)[::-1]) if np.all(np.diff(values) < 0) else np.mean(points)
+    return float(min(roots, key=lambda root: abs(root - middle)))
+
+
+def lock_voltage(corner, target=pll.TARGET_HZ):
+    """V_lock from three coarse points, then three points 40 mV apart around the first estimate."""
+    coarse = np.array([0.2, 0.5, 0.8]) * corner.vdd
+    values = frequencies(corner, coarse, "vco_coarse")
+    if not values[0] > target > values[-1]:
+        raise measure.MeasureError(f"the VCO gives {values[0] / 1e6:.1f} to {values[-1] / 1e6:.1f} MHz over "
+                                   f"{coarse[0]:.2f} to {coarse[-1]:.2f} V, which misses {target / 1e6:.0f} MHz")
+    estimate = through_three(coarse, values, target)
+    fine = estimate + np.array([-0.04, 0.0, 0.04])
+    values = frequencies(corner, fine, "vco_fine")
+    return through_three(fine, values, target), fine, values

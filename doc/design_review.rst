@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector. Each case below was worked by hand, with no simulation. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where that part is not built yet, the case stands in ``signoff/pending`` under the part's key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Relock started with only vctrl set, so the ring starts at its metastable point and the first ref-to-fdiv skew is anywhere in about ±62 ns. Settling then spans 1.5 to 3.9 us at the slow corner against the 4 us row.
+     - Serious
+     - Both filter nodes start at V_lock + 20 mV, the ring carries a running-pattern ``.ic``, the divider and PFD start in a set state, and the first ref edge is placed at the first fdiv edge of a short pre-run.
+     - The ``relock`` bench prints the first PFD pulse width and fails above 2 ns. A run with ref moved by 20 ns either way is recorded in the relock note.
+   * - R2
+     - The PFD's hold delay of Tref/2 costs about 8 deg at the 354 kHz crossover, so the sampled margin is 45 deg at typical and 42 deg at the fast corner.
+     - Serious
+     - None within the specification, which fixes fn, damping and C2 = C1/10. The phase-margin row stays the continuous-time linearized loop, and the loop gain q is held between 0.85 and 1.5 of typical at every corner.
+     - The loop model prints the sampled margin beside the row. The model is not built yet (pending ``model``).
+   * - R3
+     - A reference held high or low after lock leaves lock asserted, because a detector clocked by ref alone closes no more windows. A 6-bit count reads 96 edges (VCO stuck near 192 MHz) as 32.
+     - Serious
+     - An 8-bit Gray counter, and a watchdog in the fdiv domain that clears lock when ref stops.
+     - Self-checking lock detector bench (ref held high and low after lock, ref absent at enable, fdiv at three times its rate, fdiv stopped). Not built yet (pending ``lock_detect``).
+   * - R4
+     - As stdcell transistors, the lock detector would add about 1,500 devices and turn the 10 minute lock run into about 2 hours a corner.
+     - Serious
+     - The lock bench runs the detector RTL through ngspice's d_cosim with Icarus, loaded with stdcell input capacitance.
+     - ``lock`` bench figure lock_assert_us and a variant with a 1 us en-low pulse at 20 us. Not built yet (pending ``lock_detect``). The lock bench now loads fdiv with a stdcell buffer input in its place.
+   * - R5
+     - A floor target of 27 to 48 MHz at every corner needed a typical floor of at least 38.6 and at most 34.3 MHz, which is empty.
+     - Serious
+     - The floor aims at 33 MHz typical, inside the 28.6 to 38.4 MHz window that the two VCO rows leave. The floor leg moves to a supply-independent reference if its spread exceeds 1.9x.
+     - ``vco_tune`` at every corner, and at the crossings by ``make crossings``.
+   * - R6
+     - Lock time was budgeted from f(0) and left out the PFD's duty. Acquisition is slew-limited and set by the lock voltage.
+     - Minor
+     - Lock time is budgeted as V_lock (C1 + C2) / (d Icp), about 10 us at every corner.
+     - ``lock`` prints vctrl_final_v beside lock_time_us at each corner. The model's lock time against V_lock comes with the model.
+   * - R7
+     - A pump rule of "within 10% of 15 uA" contradicted a pump current that must rise 1.4x at the fast corner.
+     - Minor
+     - Each pump current stays within 10% of that corner's own current over vctrl from 0.25 V to VDD - 0.3 V.
+     - ``make pump-sweep`` at each corner, recorded in the pump note.
+   * - R8
+     - The worst f(0), floor and damping fall between the three corners (ff 1.32 V -40 C, ss 1.08 V 105 C with bcs passives).
+     - Minor
+     - Short benches run once at the crossings that the specification's ranges allow.
+     - ``make crossings``, recorded in the crossings note.
+   * - R9
+     - About 90 to 125 CPU minutes of CI make 45 to 63 minutes on two cores.
+     - Minor
+     - V_lock is found from three VCO points in the relock and offset benches, and planted circuit faults aim at ``vco_tune``, never at the lock run.
+     - The CI log's wall time.
+   * - L1
+     - In lock, ref and fdiv edges arrive within 1.5 ns of each other. A watchdog that samples a ref toggle flop with fdiv reads the same value at every sample when jitter alternates the edge order, so it clears lock while the loop is locked. Sampling ref directly is worse.
+     - Serious
+     - Divide ref by 8 in its own domain, synchronise that count into the fdiv domain, and clear lock only after eight fdiv edges with no change.
+     - A lock detector bench case whose ref edges alternate early and late about fdiv, with lock held. Not built yet (pending ``lock_detect``).
