@@ -7,6 +7,11 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
                    r"Undefined parameter|Unable to open", re.M)
 
 
+# Bench drivers and loads; signoff hands a command bench only the project's own cells
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+TOP = Path(__file__).resolve().parent.parent / "spice" / "angleclock.spice"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -30,7 +35,8 @@ class Corner:
 def run(corner, name, body, title=None):
     """Write NAME.sp in the corner's folder with its header and cells, run ngspice, return the log text."""
     deck = corner.folder / f"{name}.sp"
-    lines = [title or f"ANGLECLOCK {name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"', body.strip(), ".end", ""]
+    lines = [title or f"ANGLECLOCK {name}", f'.include "{corner.header}"', f'.include "{STANDARD_CELLS}"', f'.include "{corner.netlist}"',
+             f'.include "{TOP}"', body.strip(), ".end", ""]
     deck.write_text("\n".join(lines))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr

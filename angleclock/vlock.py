@@ -8,7 +8,7 @@ SETTLE = 0.15e-6
 
 
 def vco_deck(corner, points):
-    """VCO alone with its real load, control stepped through points, enabled at 10 ns."""
+    """VCO with its loop load (divider, clk pin), control stepped through points, enabled at 10 ns."""
     steps = []
     for index, volts in enumerate(points):
         start = index * STEP + (1e-9 if index else 0)
@@ -23,8 +23,11 @@ ven_source en_source 0 pwl(0 0 10n 0 10.1n {{vdd}})
 xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
 xvco vctrl en clk vdd 0 vco
 xclk_load clk_load clk vdd_bench 0 sg13g2_buf_8
-xclk_wire clk 0 cparasitic c=55f
-.tran 20p {stop:.4e}
+xclk_wire clk 0 cparasitic c=50f
+xdivider clk en fdiv vdd 0 divider
+xfdiv_load fdiv_load fdiv vdd_bench 0 sg13g2_buf_1
+xfdiv_wire fdiv 0 cparasitic c=10f
+.tran 20p {stop:.4e} 0 0.25n
 .save v(clk)
 .control
 set wr_singlescale

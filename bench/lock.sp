@@ -1,0 +1,35 @@
+ANGLECLOCK lock from enable, whole circuit on transistors
+.include ../spice/angleclock.spice
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* REFERENCE AND ENABLE
+vref_source ref_source 0 pulse(0 {vdd} 20n 100p 100p 62.4n 125n)
+xref_buffer ref ref_source vdd_bench 0 sg13g2_buf_1
+ven_source en_source 0 pwl(0 0 100n 0 100.1n {vdd})
+xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
+
+xdut ref en clk fdiv vdd 0 angleclock
+
+* LOADS
+* clk pin: a buf_8 input and 50 fF of routing; fdiv: the lock detector's first flop
+xclk_load clk_load clk vdd_bench 0 sg13g2_buf_8
+xclk_wire clk 0 cparasitic c=50f
+xfdiv_load fdiv_load fdiv vdd_bench 0 sg13g2_buf_1
+xfdiv_wire fdiv 0 cparasitic c=10f
+
+.tran 50p 30.1u 0 0.25n
+.save v(clk) v(xdut.vctrl) v(ref) v(en) i(vsup)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+* Integrate before resampling, so the current's narrow spikes are not lost
+let supply_charge = -integ(i(vsup))
+linearize v(clk) v(xdut.vctrl) v(ref) v(en) supply_charge
+wrdata lock.wrdata v(clk) v(xdut.vctrl) v(ref) v(en) supply_charge
+.endc
+.end

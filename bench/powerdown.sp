@@ -1,0 +1,34 @@
+ANGLECLOCK power-down supply current
+.include ../spice/angleclock.spice
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* REFERENCE AND ENABLE
+* ref keeps running after disable, as the bench reference would
+vref_source ref_source 0 pulse(0 {vdd} 20n 100p 100p 62.4n 125n)
+xref_buffer ref ref_source vdd_bench 0 sg13g2_buf_1
+ven_source en_source 0 pwl(0 0 100n 0 100.1n {vdd} 2.1u {vdd} 2.1001u 0)
+xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
+
+xdut ref en clk fdiv vdd 0 angleclock
+
+* LOADS
+xclk_load clk_load clk vdd_bench 0 sg13g2_buf_8
+xclk_wire clk 0 cparasitic c=50f
+xfdiv_load fdiv_load fdiv vdd_bench 0 sg13g2_buf_1
+xfdiv_wire fdiv 0 cparasitic c=10f
+
+.tran 100p 22.1u 0 0.25n
+.save v(en) v(clk) i(vsup)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let supply_charge = -integ(i(vsup))
+linearize v(en) v(clk) supply_charge
+wrdata powerdown.wrdata v(en) v(clk) supply_charge
+.endc
+.end

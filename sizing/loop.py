@@ -1,0 +1,36 @@
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+ICP = 15e-6  # A
+N = 8
+FN = 250e3  # Hz
+ZETA = 0.707
+KVCO_HZ_PER_V = 170e6  # |Kvco| at the typical lock point, Hz/V, from vco_tune at typical (169.5 MHz/V at 0.70 V)
+
+
+def holladay(kvco_hz_per_v):
+    # Kvco in Hz/V, as the architecture states it, so no 2 pi appears in C1.
+    kvco = abs(kvco_hz_per_v)
+    omega_n = 2 * math.pi * FN
+    c1 = ICP * kvco / (N * omega_n**2)
+    r1 = 2 * ZETA / (omega_n * c1)
+    c2 = c1 / 10
+    return r1, c1, c2
+
+
+def open_loop(frequency_hz, r1, c1, c2, kvco_hz_per_v, icp=ICP, divide=N):
+    # PFD and pump give Icp / (2 pi) A/rad and the VCO 2 pi Kvco rad/s/V, so the 2 pi cancel.
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    return icp / (2 * math.pi) * impedance * 2 * math.pi * abs(kvco_hz_per_v) / (divide * s)
+
+
+def phase_margin(r1, c1, c2, kvco_hz_per_v, icp=ICP, divide=N):
+    def excess_gain(log_frequency):
+        return np.log(abs(open_loop(10**log_frequency, r1, c1, c2, kvco_hz_per_v, icp, divide)))
+
+    crossover = 10 ** brentq(excess_gain, 2.0, 10.0)
+    phase = np.degrees(np.angle(open_loop(crossover, r1, c1, c2, kvco_hz_per_v, icp, divide)))
+    return 180.0 + phase, crossover

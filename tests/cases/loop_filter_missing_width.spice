@@ -1,0 +1,6 @@
+* Loop filter reader, broken on purpose: an rppd segment without w=
+.subckt loop_filter vctrl en vdd vss
+xr1_1 vctrl mid vss rppd l=8u b=0
+xc1_1 mid vss cap_cmim w=10u l=10u
+xc2_1 vctrl vss cap_cmim w=10u l=10u
+.ends loop_filter

@@ -1,0 +1,6 @@
+* Loop filter reader, broken on purpose: the subcircuit has another name
+.subckt filter vctrl en vdd vss
+xr1_1 vctrl mid vss rppd w=1u l=8u b=0
+xc1_1 mid vss cap_cmim w=10u l=10u
+xc2_1 vctrl vss cap_cmim w=10u l=10u
+.ends filter
