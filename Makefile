@@ -21,6 +21,10 @@ lock:
 pump-sweep:
 	for corner in typical slow fast; do $(SIM) pump_sweep --corner $$corner || exit 1; done
 
+# The short benches once at the crossings of supply, temperature and passives, outside CI
+crossings:
+	crossings/run.sh
+
 tables:
 	$(PYTHON) sizing/tables.py
 
