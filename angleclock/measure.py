@@ -136,16 +136,17 @@ def zero_crossing(inputs, outputs):
         raise MeasureError("two or more rising inputs with one output each")
     if not np.all(np.isfinite(outputs)):
         raise MeasureError("an output is not a number")
+    exact = np.flatnonzero(outputs == 0)
+    if exact.size == 1:
+        return float(inputs[exact[0]])
     sign = np.sign(outputs)
-    change = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
-    if change.size == 0:
+    change = np.flatnonzero(sign[:-1] * sign[1:] < 0)
+    if change.size + exact.size == 0:
         raise MeasureError(f"the outputs never change sign between {inputs[0]:.4g} and {inputs[-1]:.4g}")
-    if change.size > 1 and np.any(sign[change] != sign[change[0]]):
+    if change.size + exact.size > 1:
         raise MeasureError("the outputs cross zero more than once")
     index = change[0]
     low, high = outputs[index], outputs[index + 1]
-    if high == low:
-        return float(inputs[index])
     return float(inputs[index] - low * (inputs[index + 1] - inputs[index]) / (high - low))
 
 

@@ -7,8 +7,6 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
                    r"Undefined parameter|Unable to open", re.M)
 
 
-# Bench drivers and loads; signoff hands a command bench only the project's own cells
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 TOP = Path(__file__).resolve().parent.parent / "spice" / "angleclock.spice"
 
 
@@ -32,10 +30,24 @@ class Corner:
             raise SimulationError(f"not run by signoff: {missing} is not set") from None
 
 
-def run(corner, name, body, title=None):
-    """Write NAME.sp in the corner's folder with its header and cells, run ngspice, return the log text."""
+def standard_cells():
+    """Bench drivers and loads, since signoff hands a command bench only the project's own cells."""
+    if "PDK_ROOT" not in os.environ:
+        raise SimulationError("PDK_ROOT is not set, so the kit's standard cells can't be found")
+    path = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise SimulationError(f"no standard-cell netlist at {path}")
+    return path
+
+
+def run(corner, name, body, title=None, defined_start=False):
+    """Write NAME.sp in the corner's folder with its header and cells, run ngspice, return the log text.
+
+    With defined_start, an operating point that converged only by ngspice's transient fallback fails,
+    because the .ic state that the run starts from is then not assured.
+    """
     deck = corner.folder / f"{name}.sp"
-    lines = [title or f"ANGLECLOCK {name}", f'.include "{corner.header}"', f'.include "{STANDARD_CELLS}"', f'.include "{corner.netlist}"',
+    lines = [title or f"ANGLECLOCK {name}", f'.include "{corner.header}"', f'.include "{standard_cells()}"', f'.include "{corner.netlist}"',
              f'.include "{TOP}"', body.strip(), ".end", ""]
     deck.write_text("\n".join(lines))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -45,4 +57,6 @@ def run(corner, name, body, title=None):
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {reason}; see {name}.log")
+    if defined_start and "Transient op started" in log:
+        raise SimulationError(f"{deck}: the operating point needed the transient fallback, so the start state is not the defined one")
     return log

@@ -26,11 +26,13 @@ def settling(time, clk, ref, vdd, start, target=TARGET_HZ, tolerance=TOLERANCE):
     if ref_edges.size < 3:
         raise measure.MeasureError(f"{ref_edges.size} reference edges after {start:.4g} s, fewer than 3")
     clk_edges = measure.crossings(time, clk, level)
-    inside = ref_edges[(ref_edges >= clk_edges[0]) & (ref_edges <= clk_edges[-1])] if clk_edges.size >= 2 else ref_edges[:0]
-    if inside.size < 3:
-        raise measure.MeasureError("clk does not run across three reference edges")
-    frequency = measure.windowed_frequency(clk_edges, inside)
-    windows = inside[:-1]
+    if clk_edges.size < 2:
+        raise measure.MeasureError(f"clk has {clk_edges.size} rising edges, so it never ran")
+
+    # A window before the first or after the last clk edge counts no cycles, so a clk that stops reads 0 Hz there
+    counts = np.interp(ref_edges, clk_edges, np.arange(clk_edges.size, dtype=float))
+    frequency = np.diff(counts) / np.diff(ref_edges)
+    windows = ref_edges[:-1]
     return Settling(windows, frequency, measure.settle_time(windows, frequency, target, tolerance))
 
 

@@ -66,4 +66,7 @@ def lock_voltage(corner, target=pll.TARGET_HZ):
     estimate = through_three(coarse, values, target)
     fine = estimate + np.array([-0.04, 0.0, 0.04])
     values = frequencies(corner, fine, "vco_fine")
+    if not values[0] > target > values[-1]:
+        raise measure.MeasureError(f"the fine points give {values[0] / 1e6:.2f} to {values[-1] / 1e6:.2f} MHz, "
+                                   f"which do not bracket {target / 1e6:.0f} MHz")
     return through_three(fine, values, target), fine, values

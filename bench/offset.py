@@ -35,7 +35,13 @@ vfb_source fb_source 0 pwl({pulse_train(fb_edges(SKEWS), corner.vdd)})
 xfb_buffer fb fb_source vdd_bench 0 sg13g2_buf_1
 
 xbias en nbias vdd 0 bias
-xpfd ref fb en up dn vdd 0 pfd
+
+* The PFD leaves reset at 20 ns, ahead of the first edge. Enabled from the operating point, its
+* flip-flops start metastable and can settle with up held on, a state that the sweep from -4 ns keeps.
+ven_pfd_source en_pfd_source 0 pwl(0 0 20n 0 20.1n {{vdd}})
+xen_pfd_buffer en_pfd en_pfd_source vdd_bench 0 sg13g2_buf_1
+xpfd ref fb en_pfd up dn vdd 0 pfd
+
 xpump dn up nbias en vctrl vdd 0 pump
 xfilter vctrl en vdd 0 loop_filter
 xvco vctrl en clk vdd 0 vco

@@ -1,5 +1,3 @@
-"""Pump source and sink current against vctrl, from the pump_sweep deck."""
-
 import os
 from pathlib import Path
 
@@ -12,7 +10,7 @@ TOP_MARGIN = 0.3  # V below the supply, top of the headroom range
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "pump_sweep.txt"
+    path = Path(os.environ["SIGNOFF_DIR"]) / "pump_sweep.txt"
     data = read_wrdata(path, names=("v(vc)", "vdd_level", "source", "sink"))
     vctrl = data["v(vc)"]
     supply = float(np.median(data["vdd_level"]))

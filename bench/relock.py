@@ -69,8 +69,8 @@ def main():
     locked, _, _ = vlock.lock_voltage(corner)
     start = locked + STEP_V
 
-    # Pre-run with ref held low: until the first fdiv edge the loop does exactly what it will do in the real run
-    ngspice.run(corner, "relock_pre", deck(start, vdd, "0", PRE_RUN, ["v(fdiv)"]))
+    # Pre-run with ref held low: until the first fdiv edge the loop does what it will do in the real run
+    ngspice.run(corner, "relock_pre", deck(start, vdd, "0", PRE_RUN, ["v(fdiv)"]), defined_start=True)
     data = read_wrdata(corner.folder / "relock.wrdata", ["v(fdiv)"])
     fdiv_edges = measure.crossings(data["time"], data["v(fdiv)"], vdd / 2)
     if fdiv_edges.size == 0:
@@ -81,7 +81,7 @@ def main():
     delay = first_edge - 80e-12
     ref_source = f"pulse(0 {{vdd}} {delay:.6e} 100p 100p 62.4n 125n)"
     vectors = ["v(clk)", "v(ref)", "v(fdiv)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)"]
-    ngspice.run(corner, "relock", deck(start, vdd, ref_source, RUN, vectors))
+    ngspice.run(corner, "relock", deck(start, vdd, ref_source, RUN, vectors), defined_start=True)
     data = read_wrdata(corner.folder / "relock.wrdata", vectors)
     time = data["time"]
 
@@ -90,6 +90,7 @@ def main():
     settled = pll.settling(time, data["v(clk)"], data["v(ref)"], vdd, 0.0)
     ripple = measure.peak_to_peak(time, data["v(xdut.vctrl)"], RUN - 1e-6, RUN)
 
+    print(f"ref_shift_ns = {SHIFT * 1e9:.3f}")
     print(f"vlock_v = {locked:.4f}")
     print(f"first_edge_ns = {first_edge * 1e9:.3f}")
     print(f"first_up_pulse_ns = {up * 1e9:.4f}")

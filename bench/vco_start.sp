@@ -1,5 +1,6 @@
 ANGLECLOCK VCO start-up from enable, control at either rail
 .include ../spice/vco.spice
+.include ../spice/divider.spice
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -16,7 +17,8 @@ xlow_wire vctrl_low 0 cparasitic c=20f
 xlow vctrl_low en clk_low vdd 0 vco
 xlow_load low_load clk_low vdd_bench 0 sg13g2_buf_8
 xlow_clk_wire clk_low 0 cparasitic c=50f
-xlow_divider clk_low 0 cparasitic c=5f
+xlow_divider clk_low en fdiv_low vdd 0 divider
+xlow_fdiv_wire fdiv_low 0 cparasitic c=10f
 
 * CONTROL AT THE SUPPLY
 vhigh high_source 0 {vdd}
@@ -25,9 +27,10 @@ xhigh_wire vctrl_high 0 cparasitic c=20f
 xhigh vctrl_high en clk_high vdd 0 vco
 xhigh_load high_load clk_high vdd_bench 0 sg13g2_buf_8
 xhigh_clk_wire clk_high 0 cparasitic c=50f
-xhigh_divider clk_high 0 cparasitic c=5f
+xhigh_divider clk_high en fdiv_high vdd 0 divider
+xhigh_fdiv_wire fdiv_high 0 cparasitic c=10f
 
-.tran 100p 0.5u
+.tran 100p 0.5u 0 0.25n
 .save v(en) v(clk_low) v(clk_high)
 
 .control

@@ -45,7 +45,6 @@ print(f"f_min_mhz = {frequency[:12].min():.3f}")
 print(f"f_max_mhz = {frequency[:12].max():.3f}")
 
 # LOCK POINT
-# The sweep steps are monotonic in vctrl, so the lock point lies in the first span that crosses 64 MHz
 sweep, curve = control[:12], frequency[:12]
 above = curve >= LOCK_HZ / 1e6
 crossing = np.flatnonzero(above[:-1] & ~above[1:])

@@ -1,5 +1,6 @@
 ANGLECLOCK VCO tuning curve, control stepped from 0 V to the supply
 .include ../spice/vco.spice
+.include ../spice/divider.spice
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -32,12 +33,13 @@ xtune_wire vctrl 0 cparasitic c=20f
 xdut vctrl en clk vdd 0 vco
 
 * LOADS
-* clk pin: a buf_8 input and 50 fF of routing, and the divider's first TSPC stage
+* clk pin: a buf_8 input and 50 fF of routing, and the divider
 xclk_load clk_load clk vdd_bench 0 sg13g2_buf_8
 xclk_wire clk 0 cparasitic c=50f
-xdivider_input clk 0 cparasitic c=5f
+xdivider clk en fdiv vdd 0 divider
+xfdiv_wire fdiv 0 cparasitic c=10f
 
-.tran 100p 7u
+.tran 100p 7u 0 0.25n
 .save v(clk) v(vctrl) i(vsup)
 
 .control

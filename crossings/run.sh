@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs vco_tune, vco_start and pump_sweep once at each crossing, two crossings at a time.
 set -u
 cd "$(dirname "$0")/.."
 
@@ -17,8 +16,10 @@ run_corner() {
     signoff sim "$CONFIG" $BENCHES --corner "$corner" -j 1 --out "$OUT/$corner" > "$OUT/$corner.log" 2>&1
     echo "$?" > "$OUT/$corner.status"
     for bench in $BENCHES; do
-        grep -hE '^[A-Za-z0-9_]+ = ' "$OUT/$corner/spec/$bench/$corner/post.log" > "$OUT/$corner.$bench.txt" 2>/dev/null \
-            || echo "no figures" > "$OUT/$corner.$bench.txt"
+        if ! grep -hE '^[A-Za-z0-9_]+ = ' "$OUT/$corner/spec/$bench/$corner/post.log" > "$OUT/$corner.$bench.txt" 2>/dev/null; then
+            echo "no figures" > "$OUT/$corner.$bench.txt"
+            echo 1 > "$OUT/$corner.status"
+        fi
     done
 }
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector. Each case below was worked by hand, with no simulation. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where that part is not built yet, the case stands in ``signoff/pending`` under the part's key.
+The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector. Each case below was worked by reading and arithmetic, with no simulation. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where that part is not built yet, the case stands in ``signoff/pending`` under the part's key.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - Relock started with only vctrl set, so the ring starts at its metastable point and the first ref-to-fdiv skew is anywhere in about ±62 ns. Settling then spans 1.5 to 3.9 us at the slow corner against the 4 us row.
      - Serious
      - Both filter nodes start at V_lock + 20 mV, the ring carries a running-pattern ``.ic``, the divider and PFD start in a set state, and the first ref edge is placed at the first fdiv edge of a short pre-run.
-     - The ``relock`` bench prints the first PFD pulse width and fails above 2 ns. A run with ref moved by 20 ns either way is recorded in the relock note.
+     - The ``relock`` bench prints the first PFD pulse width and fails above 2 ns. The 20 ns shift test is unmet: settle_us moved by +12.3% and -18.0% against 5% (record *Relock start sensitivity*, pending ``relock_start``).
    * - R2
      - The PFD's hold delay of Tref/2 costs about 8 deg at the 354 kHz crossover, so the sampled margin is 45 deg at typical and 42 deg at the fast corner.
      - Serious
@@ -31,12 +31,12 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - As stdcell transistors, the lock detector would add about 1,500 devices and turn the 10 minute lock run into about 2 hours a corner.
      - Serious
      - The lock bench runs the detector RTL through ngspice's d_cosim with Icarus, loaded with stdcell input capacitance.
-     - ``lock`` bench figure lock_assert_us and a variant with a 1 us en-low pulse at 20 us. Not built yet (pending ``lock_detect``). The lock bench now loads fdiv with a stdcell buffer input in its place.
+     - ``lock`` bench figure lock_assert_us and a variant with a 1 us en-low pulse at 20 us. Not built yet (pending ``lock_detect_cosim``). The lock bench now loads fdiv with a stdcell buffer input in its place.
    * - R5
      - A floor target of 27 to 48 MHz at every corner needed a typical floor of at least 38.6 and at most 34.3 MHz, which is empty.
      - Serious
      - The floor aims at 33 MHz typical, inside the 28.6 to 38.4 MHz window that the two VCO rows leave. The floor leg moves to a supply-independent reference if its spread exceeds 1.9x.
-     - ``vco_tune`` at every corner, and at the crossings by ``make crossings``.
+     - ``vco_tune`` at every corner, and at the crossings by ``make crossings``. The floor moved to a self-biased reference (note *VCO floor spread too wide with a gate-grounded floor leg*).
    * - R6
      - Lock time was budgeted from f(0) and left out the PFD's duty. Acquisition is slew-limited and set by the lock voltage.
      - Minor
@@ -46,12 +46,12 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - A pump rule of "within 10% of 15 uA" contradicted a pump current that must rise 1.4x at the fast corner.
      - Minor
      - Each pump current stays within 10% of that corner's own current over vctrl from 0.25 V to VDD - 0.3 V.
-     - ``make pump-sweep`` at each corner, recorded in the pump note.
+     - ``make pump-sweep`` at each corner, recorded in *Pump sweep*.
    * - R8
      - The worst f(0), floor and damping fall between the three corners (ff 1.32 V -40 C, ss 1.08 V 105 C with bcs passives).
      - Minor
      - Short benches run once at the crossings that the specification's ranges allow.
-     - ``make crossings``, recorded in the crossings note.
+     - ``make crossings``, recorded in *Crossings*. The model's runs at the crossings come with the model (pending ``crossings``).
    * - R9
      - About 90 to 125 CPU minutes of CI make 45 to 63 minutes on two cores.
      - Minor

@@ -77,7 +77,7 @@ A 20 ns first pulse at 15 uA moves about 0.3 pC, which is 23 mV on C2 alone befo
 What this means for the other rows:
 
 - The relock settling row at typical has about 0.4 us of start dependence at this skew, well inside its 4 us limit.
-- The model's agreement row (20%) is of the same size as this sensitivity, so the model must start from exactly the bench's state and skew, as the fix of case R1 requires.
+- The model's agreement row (20%) is of the same size as this sensitivity, so the model must start from the bench's own state and skew, as the fix of case R1 requires.
 
 Not run
 -------

@@ -11,7 +11,7 @@ KVCO_HZ_PER_V = 170e6  # |Kvco| at the typical lock point, Hz/V, from vco_tune a
 
 
 def holladay(kvco_hz_per_v):
-    # Kvco in Hz/V, as the architecture states it, so no 2 pi appears in C1.
+    # Kvco in Hz/V, so no 2 pi appears in C1
     kvco = abs(kvco_hz_per_v)
     omega_n = 2 * math.pi * FN
     c1 = ICP * kvco / (N * omega_n**2)

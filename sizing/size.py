@@ -55,6 +55,9 @@ def device_table(kind, corner, length_um):
 
 def density(device, vgs):
     # uA/um, interpolated in log so that weak inversion stays exact
+    # A root search may step a few millivolts past the table, which the end point covers
+    if not device["vgs_v"].min() - 0.01 <= vgs <= device["vgs_v"].max() + 0.01:
+        sys.exit(f"|VGS| = {vgs:.3f} V lies outside the gm/ID table")
     return np.exp(np.interp(vgs, device["vgs_v"], np.log(np.maximum(device["id_ua_per_um"], 1e-12))))
 
 
@@ -85,6 +88,8 @@ def stage_current(corner, frequency):
 
 def ring_frequency(corner, current):
     table = read_table(f"delay_{corner}.csv")
+    if not table["current_ua"].min() <= current * 1e6 <= table["current_ua"].max():
+        sys.exit(f"{current * 1e6:.2f} uA lies outside the {corner} delay table")
     log_stage = np.interp(np.log(current * 1e6), np.log(table["current_ua"]), np.log(table["stage_ns"]))
     return 1.0 / (2 * STAGES * math.exp(log_stage) * 1e-9)
 

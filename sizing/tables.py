@@ -11,7 +11,7 @@ import numpy as np
 
 COMMAND = "python3 sizing/tables.py"
 TABLE_DIR = Path(__file__).resolve().parent / "tables"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT / "models"
 
@@ -31,13 +31,14 @@ TABLE_STEP = 0.02  # V, written grid
 DRAIN_DELTA = 0.01  # V, for gds by central difference
 VTH_CURRENT_PER_SQUARE = 100e-9  # A, constant-current threshold
 
-# STARVED STAGE (W, L in um)
+# STARVED STAGE (W, L in um), as drawn in the VCO
 STAGE = {
     "starve_nmos": (4.0, 0.5),
     "starve_pmos": (8.0, 0.5),
-    "inverter_nmos": (2.0, 0.13),
-    "inverter_pmos": (4.0, 0.13),
+    "inverter_nmos": (0.5, 0.13),
+    "inverter_pmos": (1.0, 0.13),
 }
+NODE_CMIM_UM = 3.6  # square cap_cmim on every ring node, about 19 fF
 WIRE_FF = 3.0
 STAGE_CURRENTS_UA = tuple(np.round(np.geomspace(1.0, 40.0, 25), 3))
 STAGE_COUNT = 6  # stage 3 is measured, stage 6 loads stage 5
@@ -208,6 +209,7 @@ def delay_deck(corner):
             mos_line(f"xip{stage}", node_out, node_in, f"sp{stage}", "vdd", "pmos", *STAGE["inverter_pmos"]),
             mos_line(f"xsp{stage}", f"sp{stage}", "pb", "vdd", "vdd", "pmos", *STAGE["starve_pmos"]),
             f"xw{stage} {node_out} 0 cparasitic c={WIRE_FF:g}f",
+            f"xc{stage} {node_out} 0 cap_cmim w={NODE_CMIM_UM:g}u l={NODE_CMIM_UM:g}u",
         ]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for index, current_ua in enumerate(STAGE_CURRENTS_UA):
@@ -267,7 +269,7 @@ def delay_table(corner):
         ["current_ua", "fall_ns", "rise_ns", "stage_ns", "ring5_mhz"],
         rows,
         [
-            f"starved stage ({sizes} um), next stage and {WIRE_FF:g} fF wire as load, "
+            f"starved stage ({sizes} um), next stage, {WIRE_FF:g} fF wire and a {NODE_CMIM_UM:g} um cap_cmim as load, "
             f"mos_{section}, cap_{PASSIVES[corner]}, {supply:g} V, {temperature:g} C",
             "fall_ns is the output falling edge, ring5_mhz = 1 / (10 stage_ns)",
         ],

@@ -11,7 +11,7 @@ TOLERANCE = 0.03
 
 
 def load(name):
-    # loaded by path under a private name, because model/ also has a loop.py
+    # loaded by path under a private name, so that it cannot clash with another loop module
     spec = importlib.util.spec_from_file_location(f"sizing_{name}", ROOT / "sizing" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

@@ -76,6 +76,12 @@ def test_zero_crossing_follows_the_sign_of_the_slope():
     assert measure.zero_crossing(skews, shifted) == pytest.approx(-0.4e-9)
 
 
+def test_zero_crossing_on_a_sampled_zero():
+    assert measure.zero_crossing([-1.0, 0.0, 1.0], [-2.0, 0.0, 2.0]) == 0.0
+    with pytest.raises(MeasureError):
+        measure.zero_crossing([-1.0, 0.0, 1.0, 2.0], [-2.0, 0.0, 2.0, 0.0])
+
+
 def test_zero_crossing_without_a_sign_change_fails():
     with pytest.raises(MeasureError):
         measure.zero_crossing([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])

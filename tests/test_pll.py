@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from angleclock import pll
+from angleclock.measure import MeasureError
+
+STEP = 20e-12
+
+
+def clock(frequencies, stop, vdd=1.2):
+    """A square wave whose frequency follows frequencies(t), built from its phase."""
+    time = np.arange(0, stop, STEP)
+    phase = np.cumsum(frequencies(time)) * STEP
+    return time, vdd * (np.mod(phase, 1.0) < 0.5)
+
+
+def reference(time, vdd=1.2):
+    return vdd * (np.mod(time - 5e-9, 125e-9) < 62.5e-9)
+
+
+def test_frequency_step_settles_at_the_step():
+    time, clk = clock(lambda t: np.where(t < 3e-6, 80e6, 64e6), 6e-6)
+    settled = pll.settling(time, clk, reference(time), 1.2, 0.0)
+    assert settled.settled_at == pytest.approx(3.005e-6, abs=126e-9)
+    assert settled.frequency[-1] == pytest.approx(64e6, rel=1e-3)
+
+
+def test_clock_that_stops_never_settles():
+    time, clk = clock(lambda t: np.where(t < 4e-6, 64e6, 0.0), 6e-6)
+    with pytest.raises(MeasureError):
+        pll.settling(time, clk, reference(time), 1.2, 0.0)
+
+
+def test_half_rate_clock_never_settles():
+    time, clk = clock(lambda t: np.full(t.shape, 32e6), 3e-6)
+    with pytest.raises(MeasureError):
+        pll.settling(time, clk, reference(time), 1.2, 0.0)
+
+
+def test_enable_must_rise_once():
+    time = np.linspace(0, 1e-6, 1001)
+    en = 1.2 * (time > 0.1e-6)
+    assert pll.enable_time(time, en, 1.2) == pytest.approx(0.1e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        pll.enable_time(time, 1.2 * (np.mod(time, 0.4e-6) > 0.2e-6), 1.2)
