@@ -44,13 +44,9 @@ xpfd ref fb en_pfd up dn vdd 0 pfd
 
 xpump dn up nbias en vctrl vdd 0 pump
 xfilter vctrl en vdd 0 loop_filter
-xvco vctrl en clk vdd 0 vco
-xclk_load clk_load clk vdd_bench 0 sg13g2_buf_8
-xclk_wire clk 0 cparasitic c=50f
-xdivider clk en fdiv vdd 0 divider
-xfdiv_wire fdiv 0 cparasitic c=10f
 
-* Control held at the lock value; the current into this source is the pump's net output
+* Control held at the lock value; the current into this source is the pump's net output.
+* The VCO's gate on vctrl is left out, since this source holds the node whatever loads it.
 vhold vctrl 0 {control:.5f}
 
 .tran 20p {stop:.4e} 0 0.25n

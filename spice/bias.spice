@@ -6,7 +6,7 @@ xinvp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=
 
 * REFERENCE LEG
 * The PMOS gate sits at vss while enabled, so the leg carries (VDD - Vsg)/R. That current rises
-* at the fast corner and falls at the slow one, as the loop plan needs.
+* at the fast corner and falls at the slow one, which holds the loop gain over the corners.
 xr1 vdd src vss rppd w=0.5u l=290u b=0 $ 580 sq, 151 kOhm sets 5 uA at typical
 xp1 src enb nbias src sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for a low Vsg, own well at its source to avoid body effect, off at en low
 

@@ -1,7 +1,4 @@
 .subckt pfd ref fb en up dn vdd vss
-* up is active high, for the pump's NMOS discharge switch. dn is active low, for the pump's
-* PMOS charge switch. Both idle (up low, dn high) while en is low.
-
 * Each flip-flop has D at vdd. The arm node goes high while its clock is low and reset is off,
 * and the state node falls on the next rising clock edge. Weak keepers make both nodes static.
 
@@ -52,9 +49,9 @@ xep1 rst delay2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u
 xep2 rst en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ reset NAND, drives four gates
 
 * OUTPUTS
-xoun up rstate vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ drives the 1 um discharge switch and its wire
+xoun up rstate vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ up is active high for the NMOS discharge switch, idle low at en low
 xoup up rstate vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ drives the 1 um discharge switch and its wire
-xodn dn dni vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ drives the 1.5 um charge switch and its wire
+xodn dn dni vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ dn is active low for the PMOS charge switch, idle high at en low
 xodp dn dni vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ drives the 1.5 um charge switch and its wire
 xwup up vss cparasitic c=3f $ about 30 um to the pump
 xwdn dn vss cparasitic c=3f $ about 30 um to the pump
