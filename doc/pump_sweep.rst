@@ -16,7 +16,9 @@ The three corners were run one after the other with the same commands as ``make 
    signoff sim signoff/angleclock.toml pump_sweep --corner slow
    signoff sim signoff/angleclock.toml pump_sweep --corner fast
 
-They ran on the committed pump of commit d7c0dc1. ``git diff --stat spice/pump.spice`` was empty before the runs, and the pump netlist that signoff copied into the run folder had the same md5 sum in all three. A change to the pump that cuts its charge injection was in progress and is not in these figures, so the sweep must be run again once that change lands.
+They ran on commit 1c8a062, whose pump steers its idle current into a dummy branch (see the design note *Pump charge injection at switch edges*). ``git diff --stat spice/`` was empty before the runs, and the netlist that signoff copied into each run folder had the same md5 sum at all three corners.
+
+In the sweep each pump copy has one side switched on and the other steered into the dummy branch. The follower cannot carry a whole source or sink current, so dummy is not held at out in this sweep. Only the active side's current into out is read.
 
 Results
 -------
@@ -34,28 +36,30 @@ Results
    * - typical (tt, 1.2 V, 27 C)
      - 0.575
      - 15.26
-     - 0.85 at 0.90 V
-     - 15.40
-     - 4.69 at 0.25 V
-     - -0.92
+     - 1.01 at 0.90 V
+     - 14.89
+     - 5.36 at 0.25 V
+     - +2.47
    * - slow (ss, 1.08 V, -40 C, wcs)
      - 0.515
-     - 10.40
-     - 0.43 at 0.78 V
-     - 10.45
-     - 4.46 at 0.25 V
-     - -0.52
+     - 10.37
+     - 0.65 at 0.78 V
+     - 10.39
+     - 4.52 at 0.25 V
+     - -0.24
    * - fast (ff, 1.32 V, 105 C, bcs)
      - 0.635
-     - 21.01
-     - 2.16 at 1.02 V
-     - 21.13
-     - 5.23 at 0.25 V
-     - -0.56
+     - 21.02
+     - 2.18 at 1.02 V
+     - 20.32
+     - 5.87 at 0.25 V
+     - +3.45
 
-Both currents stay within 10% of their own corner's current at every corner, so the rule of case R7 is met. The largest deviation is the sink's at 0.25 V, where the sink stack has the least headroom, and it is 5.2% at the fast corner. The source's deviation is largest at the top of the range. The currents scale as intended, 0.68x of typical at the slow corner and 1.38x at the fast one.
+Both currents stay within 10% of their own corner's current at every corner, so the rule of case R7 is met. The largest deviation is still the sink's at 0.25 V, where the sink stack has the least headroom, and it is 5.9% at the fast corner. The source's deviation is largest at the top of the range. The currents scale as intended, 0.68x of typical at the slow corner and 1.38x at the fast one for the source.
 
-The same testbench at the four crossings of supply, temperature and passives is kept in the note *Crossings*. Its largest deviation there is 5.4% (sink at 0.25 V, ff, 1.32 V, -40 C).
+Against the first-cut pump (commit d7c0dc1) the source is unchanged within 0.03 uA. The sink is 0.5 uA lower at typical and 0.8 uA lower at fast. The sink's cascode bias leg now runs at a quarter current from a 0.6u/2u diode, and the source now runs 2.5% above the sink at typical and 3.4% above it at fast, where the first cut had it 0.5% to 0.9% below. This static mismatch is part of what the offset testbench measures, and its figures are in the design note *Pump charge injection at switch edges*.
+
+The same testbench at the four crossings of supply, temperature and passives is kept in the note *Crossings*. Those figures are from the first-cut pump and were not rerun on this one.
 
 Not covered
 -----------

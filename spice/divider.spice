@@ -5,6 +5,7 @@ xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xinvp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.3 cuts its off current in normal operation
 xhead vgated enb vdd vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ L 0.3 for about 7 nA off current at the fast corner, wide for a small drop
 xdecap vgated vss cap_cmim w=20u l=20u $ 0.6 pF holds the gated rail through clock edges
+xrail vgated enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the gated rail at vss in power-down, since a floating rail leaves the operating point ill-defined when cold
 
 * Each stage is a TSPC flip-flop with its inverted output fed back to D, so it toggles on
 * every rising edge of its clock. At 105 C the NMOS threshold falls to about 0.1 V, and a floating

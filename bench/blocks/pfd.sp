@@ -64,9 +64,11 @@ let pump_off_ua = -1e6 * pump_off
 print pfd_supply_ua pfd_off_ua bias_supply_ua bias_off_ua pump_supply_ua pump_off_ua
 
 * NET PUMP CHARGE PER CYCLE, IN PHASE AND WITH 2 NS LEADS
-meas tran charge_phase integ i(vctrl) from=350n to=475n
-meas tran charge_lead integ i(vctrl) from=850n to=975n
-meas tran charge_lag integ i(vctrl) from=1350n to=1475n
+* Each window is one period from 10 ns before the earlier edge, since fb comes first in the lag
+* cycles and the next cycle's fb edge (1473 ns) must stay out of the last window.
+meas tran charge_phase integ i(vctrl) from=340n to=465n
+meas tran charge_lead integ i(vctrl) from=840n to=965n
+meas tran charge_lag integ i(vctrl) from=1340n to=1465n
 let charge_phase_fc = 1e15 * charge_phase
 let charge_lead_fc = 1e15 * charge_lead
 let charge_lag_fc = 1e15 * charge_lag
