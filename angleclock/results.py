@@ -23,14 +23,18 @@ def table(values_csv, limits_toml):
 
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |", "|---" * (3 + len(CORNERS)) + "|"]
     for row in rows:
+        applies = row.get("corners", ["typical"] if row.get("samples") else CORNERS)
+        measured = any((row["name"], corner) in found for corner in CORNERS)
         cells = []
         for corner in CORNERS:
             values = found.get((row["name"], corner))
-            if not values:
-                cells.append("not run" if row.get("corners", CORNERS) and corner in row.get("corners", CORNERS) else "")
-                continue
-            worst = max(values, key=lambda value: abs(value)) if "min" in row and "max" in row else (max(values) if "max" in row else min(values))
-            cells.append(f"{worst:.4g}" + (f" (worst of {len(values)})" if len(values) > 1 else ""))
+            if corner not in applies:
+                cells.append("")
+            elif not values:
+                cells.append("not run" if measured else "not built")
+            else:
+                worst = max(values, key=abs) if "min" in row and "max" in row else (max(values) if "max" in row else min(values))
+                cells.append(f"{worst:.4g}" + (f" (worst of {len(values)})" if len(values) > 1 else ""))
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
