@@ -12,8 +12,8 @@ def limit_text(row):
     return f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
 
 
-def table(values_csv, limits_toml):
-    """A Markdown table of every row's worst value at each corner, from signoff's spec/values.csv."""
+def table(values_csv, limits_toml, style="markdown"):
+    """A table of every row's worst value at each corner, from signoff's spec/values.csv."""
     rows = tomllib.loads(Path(limits_toml).read_text())["spec"]
     found = {}
     with open(values_csv, newline="") as stream:
@@ -21,7 +21,8 @@ def table(values_csv, limits_toml):
             corner = record["where"].split()[0]
             found.setdefault((record["row"], corner), []).append(float(record["value"]))
 
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |", "|---" * (3 + len(CORNERS)) + "|"]
+    header = ["Row", "Limit", "Unit", *CORNERS]
+    body = []
     for row in rows:
         applies = row.get("corners", ["typical"] if row.get("samples") else CORNERS)
         measured = any((row["name"], corner) in found for corner in CORNERS)
@@ -36,11 +37,17 @@ def table(values_csv, limits_toml):
                 worst = max(values, key=abs) if "min" in row and "max" in row else (max(values) if "max" in row else min(values))
                 cells.append(f"{worst:.4g}" + (f" (worst of {len(values)})" if len(values) > 1 else ""))
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        body.append([name, limit_text(row), row.get("unit", ""), *cells])
+    if style == "rst":
+        lines = [".. csv-table::", "   :header: " + ", ".join(f'"{cell}"' for cell in header), ""]
+        lines += ["   " + ", ".join(f'"{cell}"' for cell in line) for line in body]
+        return "\n".join(lines)
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    lines += ["| " + " | ".join(line) + " |" for line in body]
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m angleclock.results SPEC_VALUES_CSV LIMITS_TOML")
-    print(table(sys.argv[1], sys.argv[2]))
+    if len(sys.argv) not in (3, 4) or len(sys.argv) == 4 and sys.argv[3] not in ("markdown", "rst"):
+        sys.exit("usage: python3 -m angleclock.results SPEC_VALUES_CSV LIMITS_TOML [markdown|rst]")
+    print(table(*sys.argv[1:]))

@@ -15,9 +15,37 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst value of each row of the specification at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives). Every figure is from one `signoff run signoff/angleclock.toml` by `.ci/run` in a clean clone at commit 1b68943, read from its `spec/values.csv` by `python3 -m angleclock.results`. All of them are from transistors, on schematic netlists with estimated wire loads, since no block is drawn yet. A blank cell is a corner that the row does not name, and "not built" is a row whose bench or part does not exist yet.
 
-Every figure above is from transistors (schematic netlists with estimated wire loads; no block is drawn yet). The loop model, the lock detector and the drawn VCO are not built yet, so their rows stand open in `signoff/pending`.
+| Row | Limit | Unit | typical | slow | fast |
+|---|---|---|---|---|---|
+| lock_time | ≤ 25 | us | not built | not built | not built |
+| lock_time_stretch (stretch) | ≤ 12 | us | not built | not built | not built |
+| phase_margin | ≥ 45 | deg | not built | not built | not built |
+| relock_settling | ≤ 4 | us | 2.575 | 3.7 | 1.95 |
+| relock_ripple | ≤ 8 | mV | 0.245 | 2.18 | 0.124 |
+| model_agreement | ≤ 20 | % | not built | not built | not built |
+| lock_typical | ≤ 25 | us | 11.92 |  |  |
+| lock_transistors | ≤ 25 | us | 11.92 | 13.29 | 8.795 |
+| vco_reach_high | ≥ 72 | MHz | 149.3 | 80.72 | 229.2 |
+| vco_reach_low | ≤ 56 | MHz | 37.74 | 24.79 | 43.04 |
+| vco_floor | ≥ 20 | MHz | 37.38 | 24.79 | 36.31 |
+| vco_startup | ≤ 500 | ns | 64.06 | 92.05 | 61.09 |
+| period_jitter (stretch) | ≤ 30 | ps | not built | not built | not built |
+| phase_offset | -1.5 to 1.5 | ns | -0.0612 (worst of 20) |  |  |
+| locked_supply | ≤ 200 | uA | 81.99 |  |  |
+| powerdown_supply | ≤ 2 | uA |  |  | 0.163 |
+| lock_detect_bench | ≤ 0 |  | not built |  |  |
+| lock_detect_reset | ≤ 0 |  | not built |  |  |
+| lock_detect_routing | ≤ 0 |  | not built |  |  |
+| lock_detect_setup | ≥ 0 | ns | not built |  |  |
+| lock_detect_hold | ≥ 0 | ns | not built |  |  |
+
+The phase offset is the worst of 20 fixed-seed mismatch samples. The verdict of that run is SIGNOFF OPEN: every failure is a row whose part is not built yet, and each stands in `signoff/pending`. The same list holds the parts not built yet (the loop model, the lock detector, the drawn VCO, the jitter estimate) and the project's own unmet checks, among them the relock start test of design review case R1.
+
+![Lock from enable at typical](doc/lock_typical.png)
+
+The plot was drawn by `python3 -m angleclock.plots lock` from the typical lock run of that same `signoff run`. `make lock` repeats it.
 
 ## Commands
 
