@@ -18,20 +18,21 @@ class Settling:
 def settling(time, clk, ref, vdd, start, target=TARGET_HZ, tolerance=TOLERANCE):
     """clk frequency averaged over each reference period from start, and where it settles.
 
-    Windows run from one rising ref edge to the next; the last one ends at the last ref edge.
+    Windows run from one rising ref edge to the next, from the first ref edge after both start
+    and the first clk edge. A ref edge closer to the end of the run than 1.5 target periods is
+    dropped, because the last clk edge may not have come yet.
     """
     level = vdd / 2
-    ref_edges = measure.crossings(time, ref, level)
-    ref_edges = ref_edges[ref_edges >= start]
-    if ref_edges.size < 3:
-        raise measure.MeasureError(f"{ref_edges.size} reference edges after {start:.4g} s, fewer than 3")
     clk_edges = measure.crossings(time, clk, level)
     if clk_edges.size < 2:
         raise measure.MeasureError(f"clk has {clk_edges.size} rising edges, so it never ran")
+    ref_edges = measure.crossings(time, ref, level)
+    ref_edges = ref_edges[(ref_edges >= max(start, clk_edges[0])) & (ref_edges <= time[-1] - 1.5 / target)]
+    if ref_edges.size < 3:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges while clk runs after {start:.4g} s, fewer than 3")
 
-    # A window before the first or after the last clk edge counts no cycles, so a clk that stops reads 0 Hz there
-    counts = np.interp(ref_edges, clk_edges, np.arange(clk_edges.size, dtype=float))
-    frequency = np.diff(counts) / np.diff(ref_edges)
+    # A clk that stops before the last window ends is refused here, not read as a slow clock
+    frequency = measure.windowed_frequency(clk_edges, ref_edges)
     windows = ref_edges[:-1]
     return Settling(windows, frequency, measure.settle_time(windows, frequency, target, tolerance))
 

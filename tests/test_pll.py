@@ -25,6 +25,14 @@ def test_frequency_step_settles_at_the_step():
     assert settled.frequency[-1] == pytest.approx(64e6, rel=1e-3)
 
 
+def test_clock_that_starts_late_is_counted_from_its_first_edge():
+    time, clk = clock(lambda t: np.where(t < 0.3e-6, 0.0, np.where(t < 2e-6, 90e6, 64e6)), 5e-6)
+    settled = pll.settling(time, clk, reference(time), 1.2, 0.0)
+    assert settled.windows[0] > 0.3e-6
+    assert settled.frequency[0] == pytest.approx(90e6, rel=0.02)
+    assert settled.settled_at == pytest.approx(2.005e-6, abs=126e-9)
+
+
 def test_clock_that_stops_never_settles():
     time, clk = clock(lambda t: np.where(t < 4e-6, 64e6, 0.0), 6e-6)
     with pytest.raises(MeasureError):
