@@ -172,9 +172,11 @@ def gmid_tables(corner):
             gm = np.gradient(current, vgs)
             gds = (high - low) / (2 * DRAIN_DELTA)
             vth = threshold(vgs, current * WIDTH_UM, length)
+            # Points where the swept current is not positive have no gm/ID and are left out
+            conducting = current > 0
             with np.errstate(divide="ignore", invalid="ignore"):
-                ratio = np.where(current > 0, gm / current, 0.0)
-            for k in np.nonzero(keep)[0]:
+                ratio = gm / current
+            for k in np.nonzero(keep & conducting)[0]:
                 rows.append((length, vgs[k], current[k] * 1e6, ratio[k], gds[k] * 1e6, vth))
         write_table(
             f"gmid_{kind}_{corner}.csv",
