@@ -3,8 +3,9 @@ import re
 import subprocess
 from pathlib import Path
 
+# ngspice only warns about an .ic on a node that does not exist and goes on from another state
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
-                   r"Undefined parameter|Unable to open", re.M)
+                   r"Undefined parameter|Unable to open|IC on non-existent node", re.M)
 
 
 TOP = Path(__file__).resolve().parent.parent / "spice" / "angleclock.spice"
