@@ -1,34 +1,47 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/angleclock.toml
+JOBS ?= 2
 
-.PHONY: test pytest signoff lock pump-sweep crossings tables sizing clean
+.PHONY: test pytest signoff lock pump-sweep vco-mismatch crossings tables sizing clean
+
+# The package and its test and plot dependencies, installed once into $(PYTHON)
+DEPENDENCIES := build/python-dependencies.stamp
+
+$(DEPENDENCIES): pyproject.toml
+	$(PYTHON) -m pip install -q -e ".[test]"
+	mkdir -p $(@D) && touch $@
 
 test: pytest signoff
 
-pytest:
+pytest: $(DEPENDENCIES)
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs whole; the last line of each is its verdict
-signoff:
+signoff: $(DEPENDENCIES)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The whole loop locking at typical, with its plot
-lock:
+lock: $(DEPENDENCIES)
 	$(SIM) lock --corner typical
 	$(PYTHON) -m angleclock.plots lock build/signoff/angleclock.sim.lock/spec/lock/typical doc/lock_typical.png
 
-pump-sweep:
+pump-sweep: $(DEPENDENCIES)
 	for corner in typical slow fast; do $(SIM) pump_sweep --corner $$corner || exit 1; done
 
+# The VCO's floor and reach over 20 fixed mismatch seeds at typical, outside CI
+vco-mismatch: $(DEPENDENCIES)
+	$(SIM) vco_tune --corner typical --samples 20 -j $(JOBS) --out build/vco_mismatch
+	$(PYTHON) -m angleclock.spread build/vco_mismatch/spec/vco_tune f_min_mhz f_ctrl_low_mhz f_ctrl_high_mhz f_max_mhz | tee build/vco_mismatch/spread.csv
+
 # The short benches once at the crossings of supply, temperature and passives, outside CI
-crossings:
+crossings: $(DEPENDENCIES)
 	crossings/run.sh
 
-tables:
+tables: $(DEPENDENCIES)
 	$(PYTHON) sizing/tables.py
 
-sizing:
+sizing: $(DEPENDENCIES)
 	$(PYTHON) sizing/size.py
 
 clean:
