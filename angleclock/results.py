@@ -12,16 +12,27 @@ def limit_text(row):
     return f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
 
 
+def margin(row, value):
+    """Distance from value to the nearer bound, in percent of that bound; negative when missed."""
+    distances = []
+    if "min" in row:
+        distances.append((value - row["min"]) / abs(row["min"]) if row["min"] else value - row["min"])
+    if "max" in row:
+        distances.append((row["max"] - value) / abs(row["max"]) if row["max"] else row["max"] - value)
+    return 100 * min(distances)
+
+
 def table(values_csv, limits_toml, style="markdown"):
     """A table of every row's worst value at each corner, from signoff's spec/values.csv."""
     rows = tomllib.loads(Path(limits_toml).read_text())["spec"]
-    found = {}
+    found, sources = {}, {}
     with open(values_csv, newline="") as stream:
         for record in csv.DictReader(stream):
             corner = record["where"].split()[0]
             found.setdefault((record["row"], corner), []).append(float(record["value"]))
+            sources.setdefault(record["row"], set()).add(record.get("netlist", "") or "?")
 
-    header = ["Row", "Limit", "Unit", *CORNERS]
+    header = ["Row", "Limit", "Unit", *CORNERS, "From"]
     body = []
     for row in rows:
         applies = row.get("corners", ["typical"] if row.get("samples") else CORNERS)
@@ -35,9 +46,10 @@ def table(values_csv, limits_toml, style="markdown"):
                 cells.append("not run" if measured else "not built")
             else:
                 worst = max(values, key=abs) if "min" in row and "max" in row else (max(values) if "max" in row else min(values))
-                cells.append(f"{worst:.4g}" + (f" (worst of {len(values)})" if len(values) > 1 else ""))
+                samples = f", worst of {len(values)}" if len(values) > 1 else ""
+                cells.append(f"{worst:.4g} ({margin(row, worst):+.0f}%{samples})")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        body.append([name, limit_text(row), row.get("unit", ""), *cells])
+        body.append([name, limit_text(row), row.get("unit", ""), *cells, ", ".join(sorted(sources.get(row["name"], [])))])
     if style == "rst":
         lines = [".. csv-table::", "   :header: " + ", ".join(f'"{cell}"' for cell in header), ""]
         lines += ["   " + ", ".join(f'"{cell}"' for cell in line) for line in body]
