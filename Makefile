@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/angleclock.toml
 JOBS ?= 2
 
-.PHONY: test pytest signoff lock pump-sweep vco-mismatch crossings tables sizing clean
+.PHONY: test pytest signoff lock pump-sweep vco-mismatch relock-start crossings tables sizing clean
 
 # The package and its test and plot dependencies, installed once into $(PYTHON)
 DEPENDENCIES := build/python-dependencies.stamp
@@ -32,7 +32,12 @@ pump-sweep: $(DEPENDENCIES)
 # The VCO's floor and reach over 20 fixed mismatch seeds at typical, outside CI
 vco-mismatch: $(DEPENDENCIES)
 	$(SIM) vco_tune --corner typical --samples 20 -j $(JOBS) --out build/vco_mismatch
-	$(PYTHON) -m angleclock.spread build/vco_mismatch/spec/vco_tune f_min_mhz f_ctrl_low_mhz f_ctrl_high_mhz f_max_mhz | tee build/vco_mismatch/spread.csv
+	$(PYTHON) -m angleclock.spread build/vco_mismatch/spec/vco_tune f_min_mhz f_ctrl_low_mhz f_ctrl_high_mhz f_max_mhz > build/vco_mismatch/spread.csv
+	cat build/vco_mismatch/spread.csv
+
+# Relock with its first ref edge moved by 2 ns and 20 ns either way, at typical, outside CI
+relock-start: $(DEPENDENCIES)
+	@status=0; JOBS=$(JOBS) $(PYTHON) bench/relock_start.py typical > build/relock_start.csv || status=$$?; cat build/relock_start.csv; exit $$status
 
 # The short benches once at the crossings of supply, temperature and passives, outside CI
 crossings: $(DEPENDENCIES)
