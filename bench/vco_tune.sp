@@ -9,7 +9,8 @@ vbench vdd_bench 0 {vdd}
 * ENABLE AND CONTROL
 * Twelve steps from 0 V to the supply in VDD/11, then VDD - 0.25 V and 0.2 V, each 0.5 us long
 ven_source en_source 0 pwl(0 0 10n 0 10.1n {vdd})
-xen_wire en_source en 0 rppd w=1u l=3.8u b=0
+* Through a kit buffer, as in the loop
+xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
 vtune tune 0 pwl(
 + 0 0
 + 0.5u 0 0.502u {vdd*1/11}

@@ -7,7 +7,7 @@ ICP = 15e-6  # A
 N = 8
 FN = 250e3  # Hz
 ZETA = 0.707
-KVCO_HZ_PER_V = 170e6  # |Kvco| at the typical lock point, Hz/V, from vco_tune at typical (169.5 MHz/V at 0.70 V)
+KVCO_HZ_PER_V = 152.9e6  # |Kvco| at the typical lock point, Hz/V, from vco_tune on the extracted VCO at typical (0.683 V)
 
 
 def holladay(kvco_hz_per_v):
@@ -34,3 +34,10 @@ def phase_margin(r1, c1, c2, kvco_hz_per_v, icp=ICP, divide=N):
     crossover = 10 ** brentq(excess_gain, 2.0, 10.0)
     phase = np.degrees(np.angle(open_loop(crossover, r1, c1, c2, kvco_hz_per_v, icp, divide)))
     return 180.0 + phase, crossover
+
+
+def sampled_margin(r1, c1, c2, kvco_hz_per_v, icp=ICP, divide=N, hold=62.5e-9):
+    # The PFD holds its output for about Tref/2 on average, so the open loop is taken with a delay
+    # exp(-s hold). Its magnitude is unchanged, so the crossover is the continuous one.
+    margin, crossover = phase_margin(r1, c1, c2, kvco_hz_per_v, icp, divide)
+    return margin - math.degrees(2 * math.pi * crossover * hold), crossover
