@@ -1,13 +1,11 @@
-import os
-from pathlib import Path
+import sys
 
 import numpy as np
 
-from angleclock import measure
-from angleclock.waveform import WaveformError, read_wrdata, require_span
+from angleclock import measure, ngspice, vlock
+from angleclock.waveform import read_wrdata, require_span
 
-LEVELS = (0.25, 0.35, 0.50, 0.70, 0.80, 0.90, 0.95, 1.02)  # V, held one microsecond each
-LOCK_LEVEL = {"slow": 0.35, "typical": 0.70, "fast": 0.95}  # V, nearest held level to each corner's lock point
+STEP_V = 0.020  # out steps from 10 mV below the centre to 10 mV above it and back
 SEGMENT = 1e-6
 STEP_UP = 400e-9  # s into each segment
 STEP_DOWN = 700e-9
@@ -16,8 +14,64 @@ TOLERANCE = 0.02  # of the step in dummy
 MIN_GAIN = 0.8  # dummy step over out step, below which dummy is taken as not following
 
 
-class OutOfRange(Exception):
+class NotFollowing(Exception):
     pass
+
+
+def levels(vdd):
+    """Centres of the information sweep, 0.25 V to VDD - 0.25 V."""
+    top = round(vdd - 0.25, 3)
+    centres = [round(level, 3) for level in np.arange(0.25, top - 0.02, 0.1)]
+    return centres + [top]
+
+
+def source(centres):
+    points = []
+    for index, centre in enumerate(centres):
+        origin = index * SEGMENT
+        low, high = centre - STEP_V / 2, centre + STEP_V / 2
+        for at, volts in ((0, low), (STEP_UP, low), (STEP_UP + 1e-9, high), (STEP_DOWN, high), (STEP_DOWN + 1e-9, low),
+                          (SEGMENT, low)):
+            points.append(f"{origin + at + (1e-9 if index and at == 0 else 0):.6e} {volts:.5f}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(centres):
+    stop = len(centres) * SEGMENT
+    return f"""
+vsup vdd 0 {{vdd}}
+vbench vdd_bench 0 {{vdd}}
+
+* ENABLE AND IDLE SWITCH DRIVE
+ven_source en_source 0 {{vdd}}
+xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
+vcharge_source charge_source 0 {{vdd}}
+xcharge_buffer charge charge_source vdd_bench 0 sg13g2_buf_1
+vdischarge_source discharge_source 0 0
+xdischarge_buffer discharge discharge_source vdd_bench 0 sg13g2_buf_1
+
+xbias en nbias vdd 0 bias
+xdut charge discharge nbias en out vdd 0 pump
+
+* OUT STEPS
+* The 1 ns edges reach out through about 1 kOhm, so out follows the source and dummy shows
+* the follower alone.
+vlevel level 0 {source(centres)}
+xsource level out 0 rppd w=1u l=3.5u b=0
+xout_wire out 0 cparasitic c=20f
+
+.tran 0.1n {stop:.4e} 0 0.25n
+.save v(out) v(xdut.dummy)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let dummy = v(xdut.dummy)
+linearize v(out) dummy
+wrdata pump_follower.wrdata v(out) dummy
+.endc
+"""
 
 
 def step_response(time, dummy, start, stop):
@@ -29,63 +83,68 @@ def step_response(time, dummy, start, stop):
     error = (dummy[inside] - after) / size
     outside = np.flatnonzero(np.abs(error) > TOLERANCE)
     if outside.size and time[inside][outside[-1]] > stop - REST:
-        raise OutOfRange(f"still outside {TOLERANCE:.0%} of its step before {stop * 1e9:.0f} ns")
+        raise NotFollowing(f"dummy is still outside {TOLERANCE:.0%} of its step {(stop - start) * 1e9:.0f} ns after it")
     overshoot = max(float(error.max()), 0.0) * 100
     settle = time[inside][outside[-1] + 1] - start if outside.size else 0.0
     return overshoot, settle
 
 
+def segment(time, out, dummy, index, centre):
+    """Offset, step gain, worst overshoot and settling of the follower about one centre."""
+    origin = index * SEGMENT
+    rest = (origin + STEP_UP - REST, origin + STEP_UP)
+    held = measure.mean(time, out, *rest)
+    if abs(held - (centre - STEP_V / 2)) > 5e-3:
+        raise measure.MeasureError(f"out sits at {held:.4f} V where the source holds {centre - STEP_V / 2:.4f} V")
+    result = {"offset_mv": (measure.mean(time, dummy, *rest) - held) * 1e3}
+
+    gains, overshoots, settles = [], [], []
+    for start, stop in ((STEP_UP, STEP_DOWN), (STEP_DOWN, SEGMENT)):
+        start, stop = origin + start, origin + stop
+        out_step = measure.mean(time, out, stop - REST, stop) - measure.mean(time, out, start - REST, start)
+        if abs(out_step) < 0.75 * STEP_V:
+            raise measure.MeasureError(f"out stepped {out_step * 1e3:.2f} mV at {start * 1e9:.0f} ns, not {STEP_V * 1e3:.0f} mV")
+        dummy_step = measure.mean(time, dummy, stop - REST, stop) - measure.mean(time, dummy, start - REST, start)
+        gains.append(dummy_step / out_step)
+        if gains[-1] < MIN_GAIN:
+            raise NotFollowing(f"dummy follows only {gains[-1]:.2f} of the step in out")
+        overshoot, settle = step_response(time, dummy, start, stop)
+        overshoots.append(overshoot)
+        settles.append(settle)
+    result.update(step_gain=min(gains), overshoot_pct=max(overshoots), settle_ns=max(settles) * 1e9)
+    return result
+
+
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in LOCK_LEVEL:
-        raise WaveformError(f"no lock level is known for corner {corner!r}")
-    path = Path(os.environ["SIGNOFF_DIR"]) / "pump_follower.wrdata"
-    data = read_wrdata(path, names=("v(out)", "dummy"))
-    require_span(data, 0.0, len(LEVELS) * SEGMENT, path)
+    corner = ngspice.Corner()
+    locked, _, _ = vlock.lock_voltage(corner)
+
+    # The lock point comes first, then the information sweep over the pump's range
+    centres = [locked] + levels(corner.vdd)
+    ngspice.run(corner, "pump_follower", deck(centres))
+    path = corner.folder / "pump_follower.wrdata"
+    data = read_wrdata(path, ["v(out)", "dummy"])
+    require_span(data, 0.0, len(centres) * SEGMENT, path)
     time, out, dummy = data["time"], data["v(out)"], data["dummy"]
 
-    results = {}
-    for index, level in enumerate(LEVELS):
-        origin = index * SEGMENT
-        rest = (origin + STEP_UP - REST, origin + STEP_UP)
-        held = measure.mean(time, out, *rest)
-        if abs(held - level) > 5e-3:
-            raise WaveformError(f"{path}: out sits at {held:.4f} V where the bench holds {level:.2f} V")
-        result = {"offset_mv": (measure.mean(time, dummy, *rest) - held) * 1e3}
+    for index, centre in enumerate(centres[1:], start=1):
+        tag = f"level_{round(centre * 1000)}mv"
+        try:
+            result = segment(time, out, dummy, index, centre)
+        except NotFollowing as reason:
+            print(f"# {centre:.3f} V lies outside the follower's range at {corner.name}: {reason}")
+            continue
+        print(f"{tag}_overshoot_pct = {result['overshoot_pct']:.3f}")
+        print(f"{tag}_settle_ns = {result['settle_ns']:.4g}")
+        print(f"{tag}_offset_mv = {result['offset_mv']:.4g}")
+        print(f"{tag}_step_gain = {result['step_gain']:.4g}")
 
-        gains, overshoots, settles, reason = [], [], [], ""
-        for start, stop in ((STEP_UP, STEP_DOWN), (STEP_DOWN, SEGMENT)):
-            start, stop = origin + start, origin + stop
-            out_step = measure.mean(time, out, stop - REST, stop) - measure.mean(time, out, start - REST, start)
-            if abs(out_step) < 15e-3:
-                raise WaveformError(f"{path}: out stepped {out_step * 1e3:.2f} mV at {start * 1e9:.0f} ns, not 20 mV")
-            gains.append((measure.mean(time, dummy, stop - REST, stop) - measure.mean(time, dummy, start - REST, start)) / out_step)
-            try:
-                overshoot, settle = step_response(time, dummy, start, stop)
-                overshoots.append(overshoot)
-                settles.append(settle * 1e9)
-            except OutOfRange as error:
-                reason = str(error)
-        result["step_gain"] = min(gains)
-        if result["step_gain"] < MIN_GAIN:
-            reason = f"dummy follows only {result['step_gain']:.2f} of the step in out"
-        if not reason:
-            result["overshoot_pct"] = max(overshoots)
-            result["settle_ns"] = max(settles)
-        results[level] = (result, reason)
-
-    for level, (result, reason) in results.items():
-        tag = f"level_{round(level * 1000)}mv"
-        for name, value in result.items():
-            print(f"{tag}_{name} = {value:.2f}" if name == "overshoot_pct" else f"{tag}_{name} = {value:.4g}")
-        if reason:
-            print(f"# {level:.2f} V lies outside the follower's range at {corner}: {reason}")
-
-    result, reason = results[LOCK_LEVEL[corner]]
-    if reason:
-        raise WaveformError(f"{path}: at the lock level {LOCK_LEVEL[corner]:.2f} V {reason}")
-    print(f"lock_level_v = {LOCK_LEVEL[corner]:.2f}")
-    print(f"overshoot_pct = {result['overshoot_pct']:.2f}")
+    print(f"vlock_v = {locked:.4f}")
+    try:
+        result = segment(time, out, dummy, 0, locked)
+    except NotFollowing as reason:
+        sys.exit(f"pump_follower: at the lock voltage {locked:.3f} V {reason}")
+    print(f"overshoot_pct = {result['overshoot_pct']:.3f}")
     print(f"settle_ns = {result['settle_ns']:.4g}")
     print(f"dummy_offset_mv = {result['offset_mv']:.4g}")
     print(f"step_gain = {result['step_gain']:.4g}")

@@ -1,6 +1,8 @@
 import os
 import sys
 
+import numpy as np
+
 from angleclock import measure, ngspice, pll, vlock
 from angleclock.waveform import read_wrdata
 
@@ -80,7 +82,7 @@ def main():
     # The kit buffer adds about 30 ps; the source's own ramp is centred on the edge
     delay = first_edge - 80e-12
     ref_source = f"pulse(0 {{vdd}} {delay:.6e} 100p 100p 62.4n 125n)"
-    vectors = ["v(clk)", "v(ref)", "v(fdiv)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)"]
+    vectors = ["v(clk)", "v(ref)", "v(fdiv)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)", "v(xdut.xpump.dummy)"]
     ngspice.run(corner, "relock", deck(start, vdd, ref_source, RUN, vectors), defined_start=True)
     data = read_wrdata(corner.folder / "relock.wrdata", vectors)
     time = data["time"]
@@ -89,6 +91,7 @@ def main():
     down = first_pulse(time, data["v(xdut.dn)"], vdd / 2, active_high=False)
     settled = pll.settling(time, data["v(clk)"], data["v(ref)"], vdd, 0.0)
     ripple = measure.peak_to_peak(time, data["v(xdut.vctrl)"], RUN - 1e-6, RUN)
+    dummy_error = measure.mean(time, np.abs(data["v(xdut.xpump.dummy)"] - data["v(xdut.vctrl)"]), RUN - 1e-6, RUN)
 
     print(f"ref_shift_ns = {SHIFT * 1e9:.3f}")
     print(f"vlock_v = {locked:.4f}")
@@ -98,6 +101,7 @@ def main():
     print(f"first_pulse_ns = {max(up, down) * 1e9:.4f}")
     print(f"settle_us = {settled.settled_at * 1e6:.4f}")
     print(f"ripple_mv = {ripple * 1e3:.3f}")
+    print(f"dummy_error_mv = {dummy_error * 1e3:.3f}")
     print(f"vctrl_final_v = {data['v(xdut.vctrl)'][-1]:.4f}")
     if max(up, down) > PULSE_LIMIT:
         sys.exit(f"relock: the first PFD pulse is {max(up, down) * 1e9:.2f} ns, over {PULSE_LIMIT * 1e9:.0f} ns, so the start is not the defined one")

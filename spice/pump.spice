@@ -48,16 +48,25 @@ xdip dischargeb discharge vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204
 * A unity-gain amplifier holds dummy at out. It only carries the difference of the two idle
 * currents, so a long one-sided pulse in acquisition runs dummy towards a rail until both sides
 * idle again. Near lock the pulses are short and 0.5 pF keeps dummy close to out.
+* Two five-transistor amplifiers share the output, so that the PMOS pair serves the low end of
+* the lock range and the NMOS pair the top end, and one of them follows at every corner.
 xftail ftail pgate vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half PMOS unit, 2.5 uA
-xfinp fmir out ftail ftail sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ own well and weak inversion for a low Vsg at the top of the lock range
-xfinm dummy dummy ftail ftail sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ own well and weak inversion for a low Vsg at the top of the lock range
+xfinp fmir out ftail ftail sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ own well and weak inversion for a low Vsg
+xfinm dummy dummy ftail ftail sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ own well and weak inversion for a low Vsg
 xfmd fmir fmir vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 xfmo dummy fmir vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
+xfntail fntail nbias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half NMOS unit, about 2.5 uA
+xfninp pmir out fntail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ weak inversion for a low Vgs at the bottom of its range
+xfninm dummy dummy fntail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ weak inversion for a low Vgs at the bottom of its range
+xfpmd pmir pmir vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror load, wide for a low Vsg
+xfpmo dummy pmir vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror load, wide for a low Vsg
 xcdummy dummy vss cap_cmim w=18u l=18u $ 0.5 pF, dominant pole and charge reservoir for the switch edges
 
 * POWER-DOWN
 xppu pgate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pulls the PMOS mirror gates to vdd at en low
 xnpd nbias enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second hold on nbias, so the pump is safe on its own
 xfpd fmir enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the follower mirror off at en low
+xfnpd fntail enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the NMOS pair's tail at en low
+xfppu pmir en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the PMOS mirror off at en low
 xdpd dummy enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds dummy, psrc and nsnk at vss at en low
 .ends pump
