@@ -3,7 +3,7 @@ set -u
 cd "$(dirname "$0")/.."
 
 CONFIG=crossings/angleclock.toml
-BENCHES="vco_tune vco_start pump_sweep"
+BENCHES="vco_tune vco_start pump_sweep pump_follower"
 CORNERS="ss_hot_bcs ff_cold ff_hot_low ss_cold_bcs"
 JOBS=${JOBS:-2}
 OUT=build/crossings
@@ -16,7 +16,9 @@ run_corner() {
     signoff sim "$CONFIG" $BENCHES --corner "$corner" -j 1 --out "$OUT/$corner" > "$OUT/$corner.log" 2>&1
     echo "$?" > "$OUT/$corner.status"
     for bench in $BENCHES; do
-        if ! grep -hE '^[A-Za-z0-9_]+ = ' "$OUT/$corner/spec/$bench/$corner/post.log" > "$OUT/$corner.$bench.txt" 2>/dev/null; then
+        log="$OUT/$corner/spec/$bench/$corner/post.log"
+        [ -f "$log" ] || log="$OUT/$corner/spec/$bench/$corner/command.log"
+        if ! grep -hE '^[A-Za-z0-9_]+ = ' "$log" > "$OUT/$corner.$bench.txt" 2>/dev/null; then
             echo "no figures" > "$OUT/$corner.$bench.txt"
             echo 1 > "$OUT/$corner.status"
         fi

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector. Each case below was worked by reading and arithmetic, with no simulation. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where that part is not built yet, the case stands in ``signoff/pending`` under the part's key.
+The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector (L1). After the first cut, the changed plan (self-biased floor reference, steered pump with a dummy follower, filter resized to the measured Kvco, layout, CI budget) was read again by one reviewer, with the first cut's measured figures in hand (cases D1 to D8). Each case below was worked by reading and arithmetic, with no simulation. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where that part is not built yet, the case stands in ``signoff/pending`` under the part's key.
 
 .. list-table::
    :header-rows: 1
@@ -60,5 +60,45 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
    * - L1
      - In lock, ref and fdiv edges arrive within 1.5 ns of each other. A watchdog that samples a ref toggle flop with fdiv reads the same value at every sample when jitter alternates the edge order, so it clears lock while the loop is locked. Sampling ref directly is worse.
      - Serious
-     - Divide ref by 8 in its own domain, synchronise that count into the fdiv domain, and clear lock only after eight fdiv edges with no change.
+     - Divide ref by 8 in its own domain, synchronise that count into the fdiv domain, and clear lock after four fdiv edges with no change (case D5).
      - A lock detector bench case whose ref edges alternate early and late about fdiv, with lock held. Not built yet (pending ``lock_detect``).
+   * - D1
+     - Once every bench runs the extracted VCO, an unlabelled ring node takes the extractor's name. ngspice then ignores its ``.ic`` with a warning and exits 0, and the ring starts from its metastable point, which is case R1 again.
+     - Serious
+     - The layout script labels every ring node on metal with its schematic name, and the relock bench fails when ngspice reports an ``.ic`` on a node that does not exist.
+     - ``layout/vco.py`` labels n1 to n5 on metal in the top cell, and ``angleclock.ngspice`` fails any run whose log reports an ``.ic`` on a node that does not exist (``tests/test_ngspice.py``). The ``relock`` bench runs on the extracted VCO at every corner.
+   * - D2
+     - settle_us is read on reference-period windows and moves in 125 ns steps. A 5% bound on a 2 ns shift of the first ref edge fails by chance in 20 to 30% of runs, and a 5% bound on a 20 ns shift cannot hold for any loop, because 20 ns is as large as the phase that the 20 mV start accumulates.
+     - Serious
+     - A 2 ns shift either way must move settle_us by less than the larger of 5% and one reference period. The 20 ns run is kept as information.
+     - ``make relock-start`` at typical (record *Relock start sensitivity*).
+   * - D3
+     - The first cut's 80.7 MHz at 0.2 V at the slow corner becomes 60.5 to 72.6 MHz after a 10 to 25% extraction slowdown, under the 72 MHz row. A slower ring also moves the slow lock point towards the pump's 0.25 V compliance edge.
+     - Serious
+     - One drawn stage is extracted first and the schematic target is set from the slowdown that it shows. The slow lock point is checked against 0.25 V on the extracted VCO.
+     - One drawn stage was extracted first. It ran 5.4% slower than the schematic with its wire estimates and 16% slower than the bare schematic, and the whole first-cut VCO ran 20% slower than the bare schematic at the slow corner. The control leg and floor were resized for the extracted netlist (note *Slow corner's loop gain below the phase-margin plan*). ``vco_tune`` on the extracted VCO at every corner, and the VCO's own configuration.
+   * - D4
+     - A pump reference that rises at the slow corner (an NMOS Vgs over rppd) gives 0.8 to 0.87 of the typical current at the fast corner, where q then falls to about 0.5 and the continuous margin to 43 deg.
+     - Serious
+     - The pump reference stays (VDD - Vsg)/R, which rises at the fast corner. The slow corner's extra loop gain comes from the VCO's gain at its lock point, and q is computed at each corner from the measured Kvco and pump current.
+     - The pump reference stays (VDD - Vsg)/R. q and both margins at each corner are in the record *Loop gain at the corners*, from ``sizing/corners.py``.
+   * - D5
+     - After ref stops, eight unchanged fdiv edges plus the synchroniser take 2.0 to 3.4 us to clear lock.
+     - Minor
+     - Clear after four unchanged fdiv edges, and hold lock falling to 3 us in the bench.
+     - The lock detector bench cases for ref held high and held low. Not built yet (pending ``lock_detect``).
+   * - D6
+     - No five-transistor follower keeps a wide margin at both ends of the lock range. Outside its range the follower costs about 7.5 fC per switch edge.
+     - Minor
+     - The follower must work at each corner's own lock point, where its stability row is taken, and the relock bench prints the mean of |dummy - out| over its last microsecond.
+     - The ``pump_follower_stability`` row at every corner, taken at the corner's own V_lock from the VCO points. The follower became a complementary pair. ``relock`` prints dummy_error_mv.
+   * - D7
+     - The lock-time budget used the old filter and two different slow lock points.
+     - Minor
+     - The budget is restated with the first cut's measured V_lock at each corner (*ANGLECLOCK architecture*, Budgets).
+     - The lock rows on transistors at every corner. The model's lock time comes with the model (pending ``model``).
+   * - D8
+     - Once the VCO is extracted, a slip planted in its schematic reaches only LVS, so the first cut's planted fault (floor resistor a decade short) stops failing vco_reach_low.
+     - Minor
+     - Planted circuit faults move to the pump, bias, filter or divider, and VCO slips go into the layout script.
+     - The VCO slip moved into the layout script (``tests/faults/vco_layout_open_capacitor.patch``, caught by LVS in the VCO's configuration). No circuit fault in the pump, bias, filter or divider is caught yet (pending ``fault_circuit``).
