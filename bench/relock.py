@@ -41,7 +41,8 @@ xfdiv_load fdiv_load fdiv vdd_bench 0 sg13g2_buf_1
 xfdiv_wire fdiv 0 cparasitic c=10f
 
 {initial_state(control, vdd)}
-.tran 20p {stop:.4e} 0 0.25n
+* A 0.25 ns maximum step stopped the fast-corner run on 'timestep too small'
+.tran 20p {stop:.4e} 0 0.1n
 .save {' '.join(vectors)}
 .control
 set wr_singlescale

@@ -57,11 +57,13 @@ The tests, which CI runs: pytest on the measurement and sizing code, then `signo
 
     make test
 
-Other targets: `make pump-sweep` (pump current against control voltage at each corner), `make crossings` (short benches at the crossings of the specification's ranges), `make tables` and `make sizing` (the gm/ID and inverter-delay tables, and the first-cut sizes from them).
+Both commands install the Python package and its dependencies first (once, into `python3`), and build the VCO's layout (`make layout`, which installs gdstk into `$PYTHON_EXE`, the Python that has the klayout module).
+
+Other targets: `make layout` (the drawn VCO, `build/gds/vco.gds`), `make layout-plot` (its picture, `doc/vco_layout.png`), `make pump-sweep` (pump current against control voltage at each corner), `make vco-mismatch` (the VCO's floor and reach over 20 fixed mismatch seeds at typical), `make relock-start` (relock with its first ref edge moved by 2 ns and 20 ns), `make crossings` (short benches at the crossings of the specification's ranges), `make tables` and `make sizing` (the gm/ID and inverter-delay tables, and the first-cut sizes from them). `python3 sizing/corners.py` prints the loop gain and both phase margins at each corner from `vco_tune` and `pump_sweep` runs.
 
 ## Tools
 
-The project needs the `signoff` command, the machine's tested sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. It also needs ngspice 45 and the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3.11 with numpy, scipy and matplotlib (pytest for the tests), which `.ci/run` installs.
+The project needs the `signoff` command, the machine's tested sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. It also needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, `$PYTHON_EXE` pointing at a Python with the klayout module, and Python 3.11 with numpy, scipy, matplotlib and gdstk (pytest for the tests), which the Makefile installs.
 
 ## Layout of the project
 
@@ -70,7 +72,8 @@ The project needs the `signoff` command, the machine's tested sign-off tool. Its
 | `spice/` | one hand-written subcircuit per block, and `angleclock.spice`, which holds the wiring only |
 | `bench/` | ngspice testbenches and their Python post-processing, `bench/blocks/` block testbenches |
 | `angleclock/` | measurements (frequency, lock time, phase offset, ripple, supply current) as Python |
-| `sizing/` | gm/ID and inverter-delay tables generated in ngspice, and the sizing script |
+| `sizing/` | gm/ID and inverter-delay tables generated in ngspice, the sizing script and the loop gain at the corners |
+| `layout/` | the gdstk script that draws the VCO, with the kit's PCells, and its plot |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `crossings/` | a configuration for runs at the crossings of the specification's ranges |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
