@@ -196,6 +196,8 @@ def channel(cell, tracks, plan, ring_spans, block):
         span = (min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 0.7))
         choices = below if net == "nbias" else above if net == "pbias" else below + above + plan.tracks
         for y in choices:
+            if stub_near(tracks, span, y):
+                continue
             if all(span[1] + 0.3 < start or span[0] - 0.3 > stop for start, stop in used[y]):
                 used[y].append(span)
                 places[net] = (y, *span)
@@ -208,6 +210,12 @@ def channel(cell, tracks, plan, ring_spans, block):
             rect(cell, "Metal3", x - 0.145, min(y, leg_y), x + 0.145, max(y, leg_y))
             via(cell, "Metal2", "Metal3", x, y)
     return places
+
+
+def stub_near(tracks, span, y):
+    """A leg's Metal2 stub within reach of a track at y, which DRC reads as too close a space or notch."""
+    return any(span[0] - 0.5 < x < span[1] + 0.5 and abs(y - leg_y) < 0.65
+               for legs in tracks.legs.values() for x, leg_y in legs)
 
 
 # TOP
