@@ -26,7 +26,8 @@ xclk_wire clk 0 cparasitic c=50f
 xfdiv_load fdiv_load fdiv vdd_bench 0 sg13g2_buf_1
 xfdiv_wire fdiv 0 cparasitic c=10f
 
-.tran 50p 30.1u 0 0.25n
+* A 0.25 ns maximum step stopped the fast-corner run on 'timestep too small' at 6.8 us
+.tran 50p 30.1u 0 0.1n
 .save v(clk) v(xdut.vctrl) v(ref) v(en) i(vsup)
 
 .control

@@ -40,7 +40,8 @@ xclk_wire clk 0 cparasitic c=50f
 xdivider clk en fdiv vdd 0 divider
 xfdiv_wire fdiv 0 cparasitic c=10f
 
-.tran 100p 7u 0 0.25n
+* A 0.25 ns maximum step stopped the fast-corner run on 'timestep too small'
+.tran 100p 7u 0 0.1n
 .save v(clk) v(vctrl) i(vsup)
 
 .control

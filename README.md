@@ -15,37 +15,32 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-The table gives the worst value of each row of the specification at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives). Every figure is from one `signoff run signoff/angleclock.toml` by `.ci/run` in a clean clone at commit 1b68943, read from its `spec/values.csv` by `python3 -m angleclock.results`. All of them are from transistors, on schematic netlists with estimated wire loads, since no block is drawn yet. A blank cell is a corner that the row does not name, and "not built" is a row whose bench or part does not exist yet.
+The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. The figures are from `.ci/run` in a clean clone of commit ab6f593, read from each bench's log in `build/signoff/angleclock/spec`. In that run the fast-corner `vco_tune` and `lock` runs stopped on ngspice's 'timestep too small'. The commit after it gives `vco_tune` and `lock` a 0.1 ns maximum step, as `relock` already had (note *Fast-corner runs stopped on 'timestep too small'*). No clean-clone run of that commit was made, and no whole run of either deck at the fast corner with the new step.
 
-| Row | Limit | Unit | typical | slow | fast |
-|---|---|---|---|---|---|
-| lock_time | ≤ 25 | us | not built | not built | not built |
-| lock_time_stretch (stretch) | ≤ 12 | us | not built | not built | not built |
-| phase_margin | ≥ 45 | deg | not built | not built | not built |
-| relock_settling | ≤ 4 | us | 2.575 | 3.7 | 1.95 |
-| relock_ripple | ≤ 8 | mV | 0.245 | 2.18 | 0.124 |
-| model_agreement | ≤ 20 | % | not built | not built | not built |
-| lock_typical | ≤ 25 | us | 11.92 |  |  |
-| lock_transistors | ≤ 25 | us | 11.92 | 13.29 | 8.795 |
-| vco_reach_high | ≥ 72 | MHz | 149.3 | 80.72 | 229.2 |
-| vco_reach_low | ≤ 56 | MHz | 37.74 | 24.79 | 43.04 |
-| vco_floor | ≥ 20 | MHz | 37.38 | 24.79 | 36.31 |
-| vco_startup | ≤ 500 | ns | 64.06 | 92.05 | 61.09 |
-| period_jitter (stretch) | ≤ 30 | ps | not built | not built | not built |
-| phase_offset | -1.5 to 1.5 | ns | -0.0612 (worst of 20) |  |  |
-| locked_supply | ≤ 200 | uA | 81.99 |  |  |
-| powerdown_supply | ≤ 2 | uA |  |  | 0.163 |
-| lock_detect_bench | ≤ 0 |  | not built |  |  |
-| lock_detect_reset | ≤ 0 |  | not built |  |  |
-| lock_detect_routing | ≤ 0 |  | not built |  |  |
-| lock_detect_setup | ≥ 0 | ns | not built |  |  |
-| lock_detect_hold | ≥ 0 | ns | not built |  |  |
+| Row | Limit | Unit | typical | slow | fast | From |
+|---|---|---|---|---|---|---|
+| relock_settling | ≤ 4 | us | 2.325 (+42%) | 3.076 (+23%) | 1.824 (+54%) | extracted VCO |
+| relock_ripple | ≤ 8 | mV | 0.196 (+98%) | 0.580 (+93%) | 0.158 (+98%) | extracted VCO |
+| lock_typical | ≤ 25 | us | 10.17 (+59%) |  |  | extracted VCO |
+| lock_transistors | ≤ 25 | us | 10.17 (+59%) | 10.42 (+58%) | stopped at 6.8 us (not run since) | extracted VCO |
+| vco_reach_high | ≥ 72 | MHz | 161.9 (+125%) | 89.20 (+24%) | stopped at 6.5 us | extracted VCO |
+| vco_reach_low | ≤ 56 | MHz | 42.39 (+24%) | 26.56 (+53%) | stopped at 6.5 us | extracted VCO |
+| vco_floor | ≥ 20 | MHz | 42.26 (+111%) | 26.56 (+33%) | stopped at 6.5 us | extracted VCO |
+| vco_startup | ≤ 500 | ns | 65.62 (+87%) | 100.1 (+80%) | 59.21 (+88%) | extracted VCO |
+| pump_follower_stability | ≤ 20 | % | 0.033 | 0.000 | 0.069 | extracted VCO |
+| phase_offset | -1.5 to 1.5 | ns | -0.0551 (+96%, worst of 20) |  |  | extracted VCO |
+| locked_supply | ≤ 200 | uA | 92.89 (+54%) |  |  | extracted VCO |
+| powerdown_supply | ≤ 2 | uA |  |  | 0.384 (+81%) | extracted VCO |
 
-The phase offset is the worst of 20 fixed-seed mismatch samples. The verdict of that run is SIGNOFF OPEN: every failure is a row whose part is not built yet, and each stands in `signoff/pending`. The same list holds the parts not built yet (the loop model, the lock detector, the drawn VCO, the jitter estimate) and the project's own unmet checks, among them the relock start test of design review case R1.
+The VCO's own configuration (`signoff run signoff/vco.toml` on the working tree of commit ab6f593, before the 0.1 ns step) gave SIGNOFF PASS: DRC clean, LVS match, 161 fF of extracted wiring, f at 0.2 V of 161.9, 89.19 and 243.0 MHz at typical, slow and fast with kit-cell loads, and the planted layout fault caught by LVS.
+
+Not built yet, and listed in `signoff/pending`: the loop model and its rows (lock_time, lock_time_stretch, phase_margin, model_agreement), the lock detector and its five rows, and the jitter estimate (period_jitter). The same list holds the CI time, the circuit fault that is not caught yet, and the records not yet rerun on this design.
 
 ![Lock from enable at typical](doc/lock_typical.png)
 
-The plot was drawn by `python3 -m angleclock.plots lock` from the typical lock run of that same `signoff run`. `make lock` repeats it.
+The lock plot is still the first cut's, drawn by `python3 -m angleclock.plots lock` from the typical lock run at commit 1b68943. `make lock` repeats it on the current design.
+
+![VCO layout](doc/vco_layout.png)
 
 ## Commands
 
