@@ -15,7 +15,7 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. The figures are from `.ci/run` in a clean clone of commit ab6f593, read from each bench's log in `build/signoff/angleclock/spec`. In that run the fast-corner `vco_tune` and `lock` runs stopped on ngspice's 'timestep too small'. The commit after it gives `vco_tune` and `lock` a 0.1 ns maximum step, as `relock` already had (note *Fast-corner runs stopped on 'timestep too small'*). No clean-clone run of that commit was made, and no whole run of either deck at the fast corner with the new step.
+The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. The figures are from `.ci/run` in a clean clone of commit ab6f593, read from each bench's log in `build/signoff/angleclock/spec`. In that run the fast-corner `vco_tune` and `lock` runs stopped on ngspice's 'timestep too small'. The commit after it gives `vco_tune` and `lock` a 0.1 ns maximum step, as `relock` already had (note *Fast-corner runs stopped on 'timestep too small'*). No clean-clone run of that commit was made. The fast-corner cells marked * are from one `signoff sim signoff/angleclock.toml vco_tune --corner fast` on the tree of that commit, which finished with the new step. The lock run at the fast corner has not been run whole with it.
 
 | Row | Limit | Unit | typical | slow | fast | From |
 |---|---|---|---|---|---|---|
@@ -23,9 +23,9 @@ The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16
 | relock_ripple | ≤ 8 | mV | 0.196 (+98%) | 0.580 (+93%) | 0.158 (+98%) | extracted VCO |
 | lock_typical | ≤ 25 | us | 10.17 (+59%) |  |  | extracted VCO |
 | lock_transistors | ≤ 25 | us | 10.17 (+59%) | 10.42 (+58%) | stopped at 6.8 us (not run since) | extracted VCO |
-| vco_reach_high | ≥ 72 | MHz | 161.9 (+125%) | 89.20 (+24%) | stopped at 6.5 us | extracted VCO |
-| vco_reach_low | ≤ 56 | MHz | 42.39 (+24%) | 26.56 (+53%) | stopped at 6.5 us | extracted VCO |
-| vco_floor | ≥ 20 | MHz | 42.26 (+111%) | 26.56 (+33%) | stopped at 6.5 us | extracted VCO |
+| vco_reach_high | ≥ 72 | MHz | 161.9 (+125%) | 89.20 (+24%) | 242.9 (+237%) * | extracted VCO |
+| vco_reach_low | ≤ 56 | MHz | 42.39 (+24%) | 26.56 (+53%) | 46.19 (+18%) * | extracted VCO |
+| vco_floor | ≥ 20 | MHz | 42.26 (+111%) | 26.56 (+33%) | 43.30 (+116%) * | extracted VCO |
 | vco_startup | ≤ 500 | ns | 65.62 (+87%) | 100.1 (+80%) | 59.21 (+88%) | extracted VCO |
 | pump_follower_stability | ≤ 20 | % | 0.033 | 0.000 | 0.069 | extracted VCO |
 | phase_offset | -1.5 to 1.5 | ns | -0.0551 (+96%, worst of 20) |  |  | extracted VCO |
