@@ -1,14 +1,14 @@
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from angleclock.spread import FIGURE
+
 REFERENCE_PERIOD_US = 0.125
 SHIFTS_NS = (0.0, 2.0, -2.0, 20.0, -20.0)
 CHECKED_NS = 2.0  # the 20 ns runs are information only
-FIGURE = re.compile(r"^([A-Za-z0-9_]+) = (\S+)\s*$", re.M)
 
 
 def run(corner, shift, root):
