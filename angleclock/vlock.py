@@ -5,6 +5,9 @@ from .waveform import read_wrdata
 
 STEP = 0.4e-6     # per control point; the ring settles within the first 0.1 us
 SETTLE = 0.15e-6
+MAX_STEP = "0.1n"  # a 0.25 ns step stopped on 'timestep too small' at the ff_cold crossing (record Crossings)
+FINE = np.array([-0.04, 0.0, 0.04])
+FINE_WINDOWS = 3  # fine windows tried before the search gives up
 
 
 def vco_deck(corner, points):
@@ -27,7 +30,7 @@ xclk_wire clk 0 cparasitic c=50f
 xdivider clk en fdiv vdd 0 divider
 xfdiv_load fdiv_load fdiv vdd_bench 0 sg13g2_buf_1
 xfdiv_wire fdiv 0 cparasitic c=10f
-.tran 20p {stop:.4e} 0 0.25n
+.tran 20p {stop:.4e} 0 {MAX_STEP}
 .save v(clk)
 .control
 set wr_singlescale
@@ -56,17 +59,31 @@ def through_three(points, values, target):
     return float(min(roots, key=lambda root: abs(root - middle)))
 
 
+def next_centre(fine, values, target):
+    """Centre of the next fine window, from the straight line through the outer fine points."""
+    slope = (values[-1] - values[0]) / (fine[-1] - fine[0])
+    if not slope < 0:
+        raise measure.MeasureError(f"the fine points {fine[0]:.3f} to {fine[-1]:.3f} V do not fall in frequency")
+    return float(fine[1] + (target - values[1]) / slope)
+
+
 def lock_voltage(corner, target=pll.TARGET_HZ):
-    """V_lock from three coarse points, then three points 40 mV apart around the first estimate."""
+    """V_lock from three coarse points, then three points 40 mV apart around the estimate.
+
+    Where the coarse parabola misses (the floor bends the curve near the supply), the fine
+    window moves along the straight line through its outer points, at most FINE_WINDOWS times.
+    """
     coarse = np.array([0.2, 0.5, 0.8]) * corner.vdd
     values = frequencies(corner, coarse, "vco_coarse")
     if not values[0] > target > values[-1]:
         raise measure.MeasureError(f"the VCO gives {values[0] / 1e6:.1f} to {values[-1] / 1e6:.1f} MHz over "
                                    f"{coarse[0]:.2f} to {coarse[-1]:.2f} V, which misses {target / 1e6:.0f} MHz")
-    estimate = through_three(coarse, values, target)
-    fine = estimate + np.array([-0.04, 0.0, 0.04])
-    values = frequencies(corner, fine, "vco_fine")
-    if not values[0] > target > values[-1]:
-        raise measure.MeasureError(f"the fine points give {values[0] / 1e6:.2f} to {values[-1] / 1e6:.2f} MHz, "
-                                   f"which do not bracket {target / 1e6:.0f} MHz")
-    return through_three(fine, values, target), fine, values
+    centre = through_three(coarse, values, target)
+    for window in range(FINE_WINDOWS):
+        fine = centre + FINE
+        values = frequencies(corner, fine, "vco_fine" if window == 0 else f"vco_fine{window + 1}")
+        if values[0] > target > values[-1]:
+            return through_three(fine, values, target), fine, values
+        centre = next_centre(fine, values, target)
+    raise measure.MeasureError(f"{FINE_WINDOWS} fine windows missed {target / 1e6:.0f} MHz; the last gave "
+                               f"{values[0] / 1e6:.2f} to {values[-1] / 1e6:.2f} MHz over {fine[0]:.3f} to {fine[-1]:.3f} V")

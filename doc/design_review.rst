@@ -101,4 +101,4 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - Once the VCO is extracted, a slip planted in its schematic reaches only LVS, so the first cut's planted fault (floor resistor a decade short) stops failing vco_reach_low.
      - Minor
      - Planted circuit faults move to the pump, bias, filter or divider, and VCO slips go into the layout script.
-     - The VCO slip moved into the layout script (``tests/faults/vco_layout_open_capacitor.patch``, caught by LVS in the VCO's configuration). No circuit fault in the pump, bias, filter or divider is caught yet (pending ``fault_circuit``).
+     - The VCO slip moved into the layout script (``tests/faults/vco_layout_open_capacitor.patch``, caught by LVS in the VCO's configuration). The circuit fault is in the bias block: its reference PMOS with the gate on vss in place of enb (``tests/faults/bias_reference_always_on.patch``), which leaves the reference leg on at en low. By hand, ``signoff sim signoff/angleclock.toml powerdown --corner fast`` gave 7.16 uA with it against 0.384 uA without (limit 2 uA); signoff's faults check runs it in CI.

@@ -63,3 +63,136 @@ First-cut sizes drawn and extracted, generators through a plain 1 kOhm resistor 
      -
 
 Every stop was reported at a node of the kit buffers that drive ref and en. ``reltol=1e-3`` with plain generator resistors is the one candidate that halves the time, but it has not been compared with reltol 1e-4 over the whole 30 us at the three corners, so the lock deck keeps the configuration's tolerances and the CI time stays an open item (``ci_time`` in ``signoff/pending``). The fast-corner failures that ``rshunt=1e12`` later cured (note *Fast-corner runs stopped on 'timestep too small'*) were met after these runs, and the candidates have not been tried again with it.
+
+Second search, on the extracted and resized VCO with the 0.1 ns step
+--------------------------------------------------------------------
+
+With the drawn VCO extracted (its fingers and dummies make 90 transistors where the schematic has 49), ``rshunt=1e12`` in the configuration's options and the 0.1 ns maximum step that the fast corner needs, the candidates were tried again. Each run below is the fast-corner deck that ``signoff sim signoff/angleclock.toml lock --corner fast`` wrote on the working tree of commit 4f5ed22, run by hand with ngspice and ``rusage``, cut to its first 1.5 us (or 3 us where marked), where the ring starts at its fastest and each microsecond costs most. The option line was added after signoff's header. Newton iterations are given because CPU seconds depended on the load of the machine; at ngspice's load time of about 1 ms an iteration for this netlist (246 transistors), 100 000 iterations are about 100 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added option line, maximum step
+     - Result over 1.5 us
+     - Newton iterations
+     - Accepted / rejected points
+   * - none (reltol 1e-4), 0.1 ns
+     - ran
+     - 230 517
+     - 43 576 / 18 573
+   * - ``reltol=1e-3``, 0.1 ns
+     - ran
+     - 116 685
+     - 21 775 / 4 954
+   * - ``reltol=5e-4``, 0.1 ns
+     - ran
+     - 136 274
+     - 26 177 / 6 976
+   * - ``trtol=20``, 0.1 ns
+     - ran
+     - 166 875
+     - 31 174 / 10 380
+   * - ``chgtol=1e-13``, 0.1 ns
+     - ran
+     - 132 740
+     - 24 825 / 6 237
+   * - ``reltol=1e-3``, no maximum step
+     - ran
+     - 135 688
+     - 34 455 / 3 736
+   * - ``reltol=2e-3``, 0.1 ns
+     - ran
+     - 92 274
+     - 17 680 / 3 030
+   * - ``reltol=1e-3 method=trap``, 0.1 ns
+     - ran
+     - 83 651
+     - 16 822 / 1 867
+   * - ``reltol=1e-3 abstol=1e-9`` or ``vntol=1e-4``, 0.1 ns
+     - ran
+     - 116 628 and 111 681
+     - 21 779 / 4 976 and 21 750 / 4 960
+   * - ``reltol=1e-3 chgtol=1e-13``, 0.1 ns
+     - ran
+     - 79 657
+     - 15 649 / 1 011
+   * - ``reltol=1e-3 trtol=20``, 0.1 ns
+     - ran
+     - 83 727
+     - 16 277 / 1 567
+   * - ``reltol=1e-3 chgtol=1e-12``, 0.1 ns
+     - ran
+     - 74 405
+     - 15 164 / 1
+   * - ``chgtol=1e-12`` (reltol 1e-4), 0.1 ns, 3 us
+     - ran
+     - 159 868 over 3 us
+     - 31 201 / 1 847
+
+With ``chgtol=1e-12`` or ``trtol=20`` on top of ``reltol=1e-3`` almost no point is rejected and every step is the 0.1 ns maximum, so that step sets the cost: 300 000 points for 30 us at about five iterations each, some 25 CPU minutes. Only a longer maximum step could bring a run to 15 CPU minutes, and every longer step stopped on 'timestep too small' within the first 0.6 us (3 us runs, all with the trouble reported at ref_source, ref or the ref buffer's inner node):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added option line, maximum step, other change
+     - Stopped at
+   * - ``reltol=1e-3``, 0.25 ns
+     - 0.51 us
+   * - ``reltol=1e-3 chgtol=1e-12``, 0.25 ns
+     - 0.375 us
+   * - ``chgtol=1e-12``, 0.25 ns
+     - 0.149 us
+   * - ``reltol=1e-3 chgtol=1e-12``, 0.2 ns
+     - 0.142 us
+   * - ``reltol=1e-3 trtol=20``, 0.25 ns
+     - 0.117 us
+   * - ``reltol=1e-3``, 0.25 ns, plain 1 kOhm generator resistors
+     - 0.246 us
+   * - ``reltol=1e-3 chgtol=1e-12``, 0.25 ns, plain 1 kOhm resistors
+     - 0.114 us
+   * - the same, 0.5 ns
+     - 0.153 us
+   * - the same, 0.25 ns, ref driven without its kit buffer
+     - 0.160 us
+   * - the same, 0.25 ns, 20 fF of wire on ref and en
+     - 0.553 us
+   * - the same, 0.25 ns, 300 ps generator edges
+     - 0.359 us
+   * - the same, 0.25 ns, ``maxord=1``
+     - 0.250 us
+   * - the same, 0.25 ns, ``method=trap``
+     - 0.533 us
+   * - the same, 0.25 ns, ``gmin=1e-10``
+     - 0.367 us
+
+The one candidate that might have halved the run was then run whole: the lock deck with ``.option reltol=1e-3 chgtol=1e-12`` and the 0.1 ns step, beside the unchanged deck at reltol 1e-4, at the three corners. At typical it stopped on 'timestep too small' at 9.73 us (ref_source), after 7.2 CPU minutes, so it fails the first condition, a run that finishes, and its slow and fast runs were stopped unfinished. The lock deck therefore keeps the configuration's tolerances, and no candidate met the condition for a deck's own tolerances.
+
+The unchanged deck (configuration's tolerances, 0.1 ns step) ran whole at the three corners in the same hand runs, on a machine loaded with about ten ngspice processes on eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lock_time_us
+     - frequency_final_mhz
+     - CPU minutes
+     - Wall minutes
+   * - typical
+     - 10.1699
+     - 64.0002
+     - 39.7
+     - 42.9
+   * - slow
+     - 10.4198
+     - 64.0001
+     - 36.9
+     - 39.8
+   * - fast
+     - 8.7949
+     - 64.0001
+     - 41.6
+     - 44.6
+
+The figures were printed by ``bench/lock.py`` on each run's folder. Typical and slow equal those of the clean-clone run of commit ab6f593 with the 0.25 ns step (10.17 and 10.42 us), so the smaller step moved neither. The fast corner, which stopped there, now locks in 8.79 us. A lock run takes about 40 CPU minutes a corner, so the bench's time-out in ``signoff/angleclock.toml`` is 60 minutes, where 45 left no room on a loaded machine.
+
+Three attempts are recorded here: the first search on 4 us runs (first part), the search on the extracted netlist above, and the whole 30 us candidate run. The target of 15 CPU minutes a lock run stays unmet, and ``ci_time`` stays in ``signoff/pending`` with these figures.

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from angleclock.measure import MeasureError
-from angleclock.vlock import through_three
+from angleclock.vlock import next_centre, through_three
 
 
 def test_parabola_through_three_points_meets_the_target():
@@ -24,3 +24,17 @@ def test_target_out_of_reach_fails():
     values = np.array([40e6, 38e6, 36e6])
     with pytest.raises(MeasureError):
         through_three(points, values, 64e6)
+
+
+def test_next_window_moves_toward_the_target():
+    # The ff_cold crossing's fine points: 59.12 to 49.55 MHz over 0.900 to 0.980 V, above the lock point
+    fine = np.array([0.90, 0.94, 0.98])
+    values = np.array([59.12e6, 54.3e6, 49.55e6])
+    centre = next_centre(fine, values, 64e6)
+    assert centre < fine[0]
+    assert centre == pytest.approx(0.94 + (64e6 - 54.3e6) / ((49.55e6 - 59.12e6) / 0.08), abs=1e-12)
+
+
+def test_next_window_refuses_a_rising_curve():
+    with pytest.raises(MeasureError):
+        next_centre(np.array([0.5, 0.54, 0.58]), np.array([60e6, 62e6, 63e6]), 64e6)

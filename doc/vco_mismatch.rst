@@ -1,0 +1,193 @@
+VCO mismatch spread
+===================
+
+Matching matters in two places of the VCO. The floor current comes from a self-biased reference, an NMOS gate-source voltage across an rppd with a PMOS mirror closing the loop, and its mismatch moves the floor, which also sets the frequency with control 0.25 V below the supply. The NMOS mirrors carry the control and floor currents into each ring stage, so their mismatch moves the whole tuning curve. The specification's VCO range rows are judged at the three sign-off corners on the nominal devices. This record shows how far mismatch alone moves the same figures at typical.
+
+Run
+---
+
+One run of the make target, from the project's root:
+
+.. code-block:: sh
+
+   make vco-mismatch JOBS=2
+
+It runs ``signoff sim signoff/angleclock.toml vco_tune --corner typical --samples 20 -j 2 --out build/vco_mismatch``, that is the ``vco_tune`` bench once on the nominal devices and once for each of 20 fixed mismatch seeds (seeds 1 to 20, the kit's mismatch libraries for MOS, rppd and cap_cmim), all at typical (tt, 1.2 V, 27 C). It then writes ``build/vco_mismatch/spread.csv`` with ``python3 -m angleclock.spread build/vco_mismatch/spec/vco_tune f_min_mhz f_ctrl_low_mhz f_ctrl_high_mhz f_max_mhz``, which reads each seed's ``post.log``.
+
+The run was made on a copy of the working tree of commit 4f5ed22, with no change, and with ``PYTHONPATH`` set to the root of that copy so that the post-scripts import that tree's package. The VCO in every run is the drawn one, extracted by signoff from ``build/gds/vco.gds`` (``cells.spice`` in each run folder opens with the extracted ``vco`` subcircuit). The target's ``layout`` step rewrote that GDS file, which differs from the one it replaced only in its date fields. Two ngspice processes ran at a time, each on one thread. The whole target took 64.9 minutes of wall time and 122 CPU minutes (the 21 simulations with their post-scripts, and the target's one-time package install and layout step), about 5.8 CPU minutes a simulation on a loaded machine, against about 3.5 in *Kit and tool notes*, section CI time, measured on the first cut. All 21 runs finished, and the target exited 0.
+
+Results
+-------
+
+The nominal run gave f_min_mhz 42.365, f_ctrl_low_mhz 161.982, f_ctrl_high_mhz 42.499 and f_max_mhz 198.508.
+
+The spread over the 20 seeds, from ``build/vco_mismatch/spread.csv``. The margin is that of the worst seed, as a fraction of the specification's limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row and the specification's limit
+     - Least (MHz)
+     - Mean (MHz)
+     - Greatest (MHz)
+     - Sigma (MHz)
+     - Sigma / mean
+     - Worst seed and its margin
+   * - f_min_mhz (floor, lowest f for control from 0 V to the supply)
+     - vco_floor, at least 20 MHz
+     - 38.753
+     - 41.835
+     - 43.973
+     - 1.473
+     - 3.52%
+     - seed 9, 38.753 MHz, +93.8%
+   * - f_ctrl_low_mhz (f with control at 0.2 V)
+     - vco_reach_high, at least 72 MHz
+     - 156.628
+     - 160.756
+     - 165.705
+     - 2.626
+     - 1.63%
+     - seed 18, 156.628 MHz, +117.5%
+   * - f_ctrl_high_mhz (f with control 0.25 V below the supply)
+     - vco_reach_low, at most 56 MHz
+     - 38.883
+     - 41.969
+     - 44.109
+     - 1.475
+     - 3.51%
+     - seed 7, 44.109 MHz, +21.2%
+   * - f_max_mhz (highest f for control from 0 V to the supply)
+     - none: no row of the specification bounds it
+     - 192.780
+     - 197.073
+     - 203.045
+     - 2.739
+     - 1.39%
+     - seed 15, 203.045 MHz, no limit
+
+Every seed meets the three rows at typical. The per-seed figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - f_min_mhz
+     - f_ctrl_low_mhz
+     - f_ctrl_high_mhz
+     - f_max_mhz
+   * - 1
+     - 42.240
+     - 159.825
+     - 42.373
+     - 195.645
+   * - 2
+     - 41.254
+     - 160.860
+     - 41.391
+     - 197.200
+   * - 3
+     - 41.977
+     - 160.097
+     - 42.111
+     - 196.028
+   * - 4
+     - 42.640
+     - 161.564
+     - 42.772
+     - 197.886
+   * - 5
+     - 40.294
+     - 159.856
+     - 40.428
+     - 196.596
+   * - 6
+     - 42.061
+     - 160.033
+     - 42.195
+     - 196.186
+   * - 7
+     - 43.973
+     - 164.366
+     - 44.109
+     - 200.800
+   * - 8
+     - 42.268
+     - 163.270
+     - 42.402
+     - 199.894
+   * - 9
+     - 38.753
+     - 156.906
+     - 38.883
+     - 194.012
+   * - 10
+     - 40.216
+     - 157.295
+     - 40.350
+     - 193.364
+   * - 11
+     - 41.939
+     - 160.397
+     - 42.073
+     - 196.378
+   * - 12
+     - 40.203
+     - 157.817
+     - 40.331
+     - 194.159
+   * - 13
+     - 42.498
+     - 161.233
+     - 42.633
+     - 197.375
+   * - 14
+     - 40.519
+     - 157.475
+     - 40.648
+     - 193.775
+   * - 15
+     - 43.203
+     - 165.705
+     - 43.341
+     - 203.045
+   * - 16
+     - 43.709
+     - 163.031
+     - 43.843
+     - 199.046
+   * - 17
+     - 42.957
+     - 162.089
+     - 43.094
+     - 197.934
+   * - 18
+     - 39.551
+     - 156.628
+     - 39.680
+     - 192.780
+   * - 19
+     - 43.508
+     - 163.123
+     - 43.644
+     - 199.178
+   * - 20
+     - 42.945
+     - 163.543
+     - 43.083
+     - 200.175
+
+Reading
+-------
+
+- f_ctrl_high_mhz stays 0.128 to 0.138 MHz above f_min_mhz in every seed. With control 0.25 V below the supply the control leg carries almost no current and the floor leg runs the ring, so the floor row and the reach_low row move together under mismatch. Their sigma (3.5% of the mean) is about twice that of f at 0.2 V (1.6%), where the control leg carries the current.
+- The tightest of the three rows at typical is vco_reach_low: 44.109 MHz at the worst seed against at most 56 MHz. The mean plus three sigma, 46.39 MHz, is arithmetic on the table above and not a run.
+- The floor's mean minus three sigma is 37.42 MHz, also arithmetic, against at least 20 MHz.
+- The mean of the seeds sits 0.53 MHz below the nominal run's floor (41.835 against 42.365 MHz).
+
+Not run
+-------
+
+- Mismatch was run at typical only. The slow corner, where the nominal floor is lowest (26.56 MHz in the README, section Results) and so nearest the floor row, and the fast corner, where f with control 0.25 V below the supply is nearest the reach_low row, were not run with mismatch. Mismatch of the size seen here (sigma 1.47 MHz at typical) has not been shown at those corners.
+- Mismatch was not run at the crossings.
