@@ -16,7 +16,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - Relock started with only vctrl set, so the ring starts at its metastable point and the first ref-to-fdiv skew is anywhere in about ±62 ns. Settling then spans 1.5 to 3.9 us at the slow corner against the 4 us row.
      - Serious
      - Both filter nodes start at V_lock + 20 mV, the ring carries a running-pattern ``.ic``, the divider and PFD start in a set state, and the first ref edge is placed at the first fdiv edge of a short pre-run.
-     - The ``relock`` bench prints the first PFD pulse width and fails above 2 ns. The 20 ns shift test is unmet: settle_us moved by +12.3% and -18.0% against 5% (record *Relock start sensitivity*, pending ``relock_start``).
+     - The ``relock`` bench prints the first PFD pulse width and fails above 2 ns. ``make relock-start`` at typical on the extracted VCO (working tree of commit 4f5ed22): a 2 ns shift either way moved settle_us by 0.002 us against the allowed 0.125 us, met; the 20 ns shifts moved it by +17.0% and -17.0%, recorded as information (record *Relock start sensitivity*). The first cut's 20 ns record moved it by +12.3% and -18.0%.
    * - R2
      - The PFD's hold delay of Tref/2 costs about 8 deg at the 354 kHz crossover, so the sampled margin is 45 deg at typical and 42 deg at the fast corner.
      - Serious
@@ -71,7 +71,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - settle_us is read on reference-period windows and moves in 125 ns steps. A 5% bound on a 2 ns shift of the first ref edge fails by chance in 20 to 30% of runs, and a 5% bound on a 20 ns shift cannot hold for any loop, because 20 ns is as large as the phase that the 20 mV start accumulates.
      - Serious
      - A 2 ns shift either way must move settle_us by less than the larger of 5% and one reference period. The 20 ns run is kept as information.
-     - ``make relock-start`` at typical (record *Relock start sensitivity*).
+     - ``make relock-start`` at typical (record *Relock start sensitivity*): met, 0.002 us against 0.125 us, with the +2 ns run entering the 0.5% band at +0.48%, so its margin is one window.
    * - D3
      - The first cut's 80.7 MHz at 0.2 V at the slow corner becomes 60.5 to 72.6 MHz after a 10 to 25% extraction slowdown, under the 72 MHz row. A slower ring also moves the slow lock point towards the pump's 0.25 V compliance edge.
      - Serious

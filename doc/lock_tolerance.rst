@@ -32,7 +32,7 @@ First-cut schematic VCO, generators through an rppd cable (copies of the lock de
      - stopped at 0.51 us
      -
 
-First-cut sizes drawn and extracted, generators through a plain 1 kOhm resistor and 50 fF (``build/lead/scan`` decks on the working tree before the VCO was resized):
+First-cut sizes drawn and extracted, generators through a plain 1 kOhm resistor and 50 fF (decks run by hand on the working tree before the VCO was resized):
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +193,6 @@ The unchanged deck (configuration's tolerances, 0.1 ns step) ran whole at the th
      - 41.6
      - 44.6
 
-The figures were printed by ``bench/lock.py`` on each run's folder. Typical and slow equal those of the clean-clone run of commit ab6f593 with the 0.25 ns step (10.17 and 10.42 us), so the smaller step moved neither. The fast corner, which stopped there, now locks in 8.79 us. A lock run takes about 40 CPU minutes a corner, so the bench's time-out in ``signoff/angleclock.toml`` is 60 minutes, where 45 left no room on a loaded machine.
+The figures were printed by ``bench/lock.py`` on each run's folder. Typical and slow equal those of the clean-clone run of commit ab6f593 with the 0.25 ns step (10.17 and 10.42 us), so the smaller step moved neither. The fast corner, which stopped there, now locks in 8.79 us. A lock run takes about 40 CPU minutes a corner, so the bench's time-out in ``signoff/angleclock.toml``, 45 minutes, left no room on a loaded machine. In the clean-clone ``.ci/run`` of commit 3bb3efd on 8 cores the three lock runs took 49.2, 45.8 and 51.8 minutes of wall time at typical, slow and fast, with the same lock times. That run had a 60-minute time-out; it is now 90, since 52 of 60 leaves little on a slower core.
 
 Three attempts are recorded here: the first search on 4 us runs (first part), the search on the extracted netlist above, and the whole 30 us candidate run. The target of 15 CPU minutes a lock run stays unmet, and ``ci_time`` stays in ``signoff/pending`` with these figures.

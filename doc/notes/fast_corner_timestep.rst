@@ -7,4 +7,4 @@ Two settings let the run finish with the same figures: ``method=trap`` (f at VDD
 
 ``rshunt`` did not cure ``relock`` at the fast corner, which still stopped between 1.0 and 3.9 us. Neither did ``method=trap`` (it stopped in the pre-run), gmin 1e-11, ``rshunt=1e9``, the floor resistor at its first-cut length, or driving en through 100 Ohm in place of its kit buffer. A maximum step of 0.1 ns in place of 0.25 ns let it finish (settle_us 1.82 us, first pulse 0.32 ns), so the relock deck takes that step at every corner.
 
-In the clean-clone run of commit ab6f593 the same failure stopped ``vco_tune`` at the fast corner at 6.5 us and the 30 us lock run at 6.8 us, although ``vco_tune`` had passed there with ``rshunt`` on the layout before its last track change. Both decks now take the 0.1 ns maximum step too. With it, ``vco_tune`` at the fast corner finished (f at VDD - 0.25 V 46.19 MHz, floor 43.30 MHz). The 30 us lock run has not been run whole at the fast corner with it.
+In the clean-clone run of commit ab6f593 the same failure stopped ``vco_tune`` at the fast corner at 6.5 us and the 30 us lock run at 6.8 us, although ``vco_tune`` had passed there with ``rshunt`` on the layout before its last track change. Both decks now take the 0.1 ns maximum step too. With it, ``vco_tune`` at the fast corner finished (f at VDD - 0.25 V 46.19 MHz, floor 43.30 MHz). The 30 us lock run at the fast corner then finished too: 8.79 us in a hand run and in the clean-clone ``.ci/run`` of commit 3bb3efd, at about 40 to 52 minutes a run (record *Lock run tolerances*).

@@ -15,30 +15,32 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. The figures are from `.ci/run` in a clean clone of commit ab6f593, read from each bench's log in `build/signoff/angleclock/spec`. In that run the fast-corner `vco_tune` and `lock` runs stopped on ngspice's 'timestep too small'. The commit after it gives `vco_tune` and `lock` a 0.1 ns maximum step, as `relock` already had (note *Fast-corner runs stopped on 'timestep too small'*). No clean-clone run of that commit was made. The fast-corner cells marked * are from one `signoff sim signoff/angleclock.toml vco_tune --corner fast` on the tree of that commit, which finished with the new step. The lock run at the fast corner has not been run whole with it.
+The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. The figures are from `.ci/run` in a clean clone of commit 3bb3efd on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. signoff's table calls them "met on the schematic" because the other blocks are schematic netlists; every bench in it simulates the extracted VCO.
 
 | Row | Limit | Unit | typical | slow | fast | From |
 |---|---|---|---|---|---|---|
-| relock_settling | ≤ 4 | us | 2.325 (+42%) | 3.076 (+23%) | 1.824 (+54%) | extracted VCO |
-| relock_ripple | ≤ 8 | mV | 0.196 (+98%) | 0.580 (+93%) | 0.158 (+98%) | extracted VCO |
+| relock_settling | ≤ 4 | us | 2.325 (+42%) | 3.076 (+23%) | 1.950 (+51%) | extracted VCO |
+| relock_ripple | ≤ 8 | mV | 0.199 (+98%) | 0.588 (+93%) | 0.163 (+98%) | extracted VCO |
 | lock_typical | ≤ 25 | us | 10.17 (+59%) |  |  | extracted VCO |
-| lock_transistors | ≤ 25 | us | 10.17 (+59%) | 10.42 (+58%) | stopped at 6.8 us (not run since) | extracted VCO |
-| vco_reach_high | ≥ 72 | MHz | 161.9 (+125%) | 89.20 (+24%) | 242.9 (+237%) * | extracted VCO |
-| vco_reach_low | ≤ 56 | MHz | 42.39 (+24%) | 26.56 (+53%) | 46.19 (+18%) * | extracted VCO |
-| vco_floor | ≥ 20 | MHz | 42.26 (+111%) | 26.56 (+33%) | 43.30 (+116%) * | extracted VCO |
-| vco_startup | ≤ 500 | ns | 65.62 (+87%) | 100.1 (+80%) | 59.21 (+88%) | extracted VCO |
-| pump_follower_stability | ≤ 20 | % | 0.033 | 0.000 | 0.069 | extracted VCO |
-| phase_offset | -1.5 to 1.5 | ns | -0.0551 (+96%, worst of 20) |  |  | extracted VCO |
-| locked_supply | ≤ 200 | uA | 92.89 (+54%) |  |  | extracted VCO |
+| lock_transistors | ≤ 25 | us | 10.17 (+59%) | 10.42 (+58%) | 8.795 (+65%) | extracted VCO |
+| vco_reach_high | ≥ 72 | MHz | 161.98 (+125%) | 89.31 (+24%) | 242.88 (+237%) | extracted VCO |
+| vco_reach_low | ≤ 56 | MHz | 42.50 (+24%) | 26.57 (+53%) | 46.19 (+18%) | extracted VCO |
+| vco_floor | ≥ 20 | MHz | 42.37 (+112%) | 26.57 (+33%) | 43.30 (+116%) | extracted VCO |
+| vco_startup | ≤ 500 | ns | 65.62 (+87%) | 100.09 (+80%) | 59.21 (+88%) | extracted VCO |
+| pump_follower_stability | ≤ 20 | % | 0.033 | 0.000 | 0.070 | extracted VCO |
+| phase_offset | -1.5 to 1.5 | ns | -0.0549 (+96%, worst of 20) |  |  | extracted VCO |
+| locked_supply | ≤ 200 | uA | 92.73 (+54%) |  |  | extracted VCO |
 | powerdown_supply | ≤ 2 | uA |  |  | 0.384 (+81%) | extracted VCO |
 
-The VCO's own configuration (`signoff run signoff/vco.toml` on the working tree of commit ab6f593, before the 0.1 ns step) gave SIGNOFF PASS: DRC clean, LVS match, 161 fF of extracted wiring, f at 0.2 V of 161.9, 89.19 and 243.0 MHz at typical, slow and fast with kit-cell loads, and the planted layout fault caught by LVS.
+In the same run the relock bench found the lock voltage at 0.680, 0.354 and 0.911 V, with first PFD pulses of 0.445, 0.730 and 0.325 ns and a mean |dummy - out| of 0.33, 6.15 and 3.64 mV. The VCO's own configuration (`signoff run signoff/vco.toml`, same run) gave SIGNOFF PASS: DRC clean, LVS match, 161.1 fF of extracted wiring, area 1799.5 um^2, and f at 0.2 V of 162.01, 89.32 and 242.92 MHz at typical, slow and fast with kit-cell loads (row at least 72 MHz). The models configuration gave SIGNOFF OPEN: 12 of 20 rows met, the other eight (the model's and the lock detector's) listed in `signoff/pending`. The run took 4301 s (71.7 minutes) of wall time, of which the spec group took 3105 s.
 
-Not built yet, and listed in `signoff/pending`: the loop model and its rows (lock_time, lock_time_stretch, phase_margin, model_agreement), the lock detector and its five rows, and the jitter estimate (period_jitter). The same list holds the CI time, the circuit fault that is not caught yet, and the records not yet rerun on this design.
+The planted faults: a bias slip (`tests/faults/bias_reference_always_on.patch`, the reference PMOS's gate on vss in place of enb, which leaves the reference leg on in power-down) caught by signoff's faults check in the same run (row powerdown_supply at fast; 7.16 uA against 2 uA in a hand run, 0.384 uA without it), and a layout slip in the VCO (one ring node's capacitor left unconnected) caught by LVS in the VCO's configuration.
+
+Not built yet, and listed in `signoff/pending`: the loop model and its rows (lock_time, lock_time_stretch, phase_margin, model_agreement), the lock detector and its five rows, and the jitter estimate (period_jitter). The same list holds the CI time, which is not met: each lock run takes 46 to 52 minutes on one core of the 8-core run above, against 15 (record *Lock run tolerances*), and the follower's range, which does not reach VDD - 0.25 V at the fast corner.
 
 ![Lock from enable at typical](doc/lock_typical.png)
 
-The lock plot is still the first cut's, drawn by `python3 -m angleclock.plots lock` from the typical lock run at commit 1b68943. `make lock` repeats it on the current design.
+The lock plot is drawn by `python3 -m angleclock.plots lock` from the typical lock run of the clean-clone `.ci/run` of commit 3bb3efd, on the extracted VCO. `make lock` repeats it.
 
 ![VCO layout](doc/vco_layout.png)
 
