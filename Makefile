@@ -1,9 +1,19 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/angleclock.toml
+RECORD := signoff sim records/angleclock.toml
 JOBS ?= 2
 
-.PHONY: test pytest signoff lock pump-sweep vco-mismatch relock-start crossings tables sizing clean
+.PHONY: test pytest signoff lock lock-en-pulse vco-pushing offset-budget pump-sweep vco-mismatch relock-start crossings tables sizing clean
+
+# The lock detector RTL, run by the transistor lock bench through d_cosim. Icarus defaults to a
+# 1 s timescale, which rounds every SPICE event to time zero, so 1 ns/1 ps is given here.
+LOCK_DETECT_VVP := build/rtl/lock_detect.vvp
+
+$(LOCK_DETECT_VVP): rtl/lock_detect.sv tb/lock_detect_cosim.sv
+	mkdir -p $(@D)
+	printf '+timescale+1ns/1ps\n' > $(@D)/lock_detect.cf
+	iverilog -g2012 -c $(@D)/lock_detect.cf -s lock_detect_cosim -o $@ tb/lock_detect_cosim.sv rtl/lock_detect.sv
 
 # The package and its test and plot dependencies, installed once into $(PYTHON)
 DEPENDENCIES := build/python-dependencies.stamp
@@ -18,13 +28,25 @@ pytest: $(DEPENDENCIES)
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs whole; the last line of each is its verdict
-signoff: $(DEPENDENCIES) layout
+signoff: $(DEPENDENCIES) layout $(LOCK_DETECT_VVP)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The whole loop locking at typical, with its plot
-lock: $(DEPENDENCIES) layout
+lock: $(DEPENDENCIES) layout $(LOCK_DETECT_VVP)
 	$(SIM) lock --corner typical
 	$(PYTHON) -m angleclock.plots lock build/signoff/angleclock.sim.lock/spec/lock/typical doc/lock_typical.png
+
+# Lock with a 1 us en-low pulse at 20 us at typical: lock must clear and return, outside CI
+lock-en-pulse: $(DEPENDENCIES) layout $(LOCK_DETECT_VVP)
+	$(RECORD) lock_en_pulse --corner typical --out build/lock_en_pulse
+
+# The VCO's supply pushing at its lock voltage at each corner, outside CI
+vco-pushing: $(DEPENDENCIES) layout
+	for corner in typical slow fast; do $(RECORD) vco_pushing --corner $$corner --out build/vco_pushing_$$corner || exit 1; done
+
+# The shares of the static phase offset at each corner's lock point, outside CI
+offset-budget: $(DEPENDENCIES) layout
+	for corner in typical slow fast; do $(RECORD) offset_budget --corner $$corner --out build/offset_budget_$$corner || exit 1; done
 
 pump-sweep: $(DEPENDENCIES) layout
 	for corner in typical slow fast; do $(SIM) pump_sweep --corner $$corner || exit 1; done

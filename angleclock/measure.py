@@ -159,3 +159,15 @@ def worst(named_values):
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not a number")
     return max(pairs, key=lambda pair: abs(pair[1]))
+
+
+def slope(inputs, outputs):
+    """Least-squares slope of outputs against inputs, two points or more."""
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    if inputs.size != outputs.size or inputs.size < 2:
+        raise MeasureError("one output for each input, two or more")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise MeasureError("an input or output is not a number")
+    if np.ptp(inputs) == 0:
+        raise MeasureError("the inputs are all equal, so there is no slope")
+    return float(np.polyfit(inputs, outputs, 1)[0])

@@ -41,6 +41,19 @@ def standard_cells():
     return path
 
 
+def written(vectors, filename):
+    """Save only vectors, run, and write them resampled on one time scale to filename."""
+    names = " ".join(vectors)
+    return f""".save {names}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize {names}
+wrdata {filename} {names}
+.endc"""
+
+
 def run(corner, name, body, title=None, defined_start=False):
     """Write NAME.sp in the corner's folder with its header and cells, run ngspice, return the log text.
 

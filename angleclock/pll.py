@@ -6,6 +6,7 @@ from . import measure
 
 TARGET_HZ = 64e6
 TOLERANCE = 0.005
+UNKNOWN_CHECK = 1e-9  # after a lock edge, the output must be at a rail
 
 
 @dataclass
@@ -48,3 +49,34 @@ def write_table(path, settled):
     rows = ["window_start_us,frequency_mhz"]
     rows += [f"{start * 1e6:.5f},{value / 1e6:.5f}" for start, value in zip(settled.windows, settled.frequency)]
     path.write_text("\n".join(rows) + "\n")
+
+
+def lock_rise(time, lock, vdd, start):
+    """First rise of the lock detector's output after start, which must find it low."""
+    return _lock_edge(time, lock, vdd, start, "rise")
+
+
+def lock_fall(time, lock, vdd, start):
+    """First fall of the lock detector's output after start, which must find it high."""
+    return _lock_edge(time, lock, vdd, start, "fall")
+
+
+def _lock_edge(time, lock, vdd, start, edge):
+    time, lock = np.asarray(time, float), np.asarray(lock, float)
+    if not time[0] <= start <= time[-1]:
+        raise measure.MeasureError(f"{start:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    level = vdd / 2
+    before = np.interp(start, time, lock)
+    if (before >= level) == (edge == "rise"):
+        raise measure.MeasureError(f"lock is already {'high' if edge == 'rise' else 'low'} at {start * 1e6:.4f} us")
+    edges = measure.crossings(time, lock, level, edge)
+    edges = edges[edges > start]
+    if edges.size == 0:
+        raise measure.MeasureError(f"lock never {'rises' if edge == 'rise' else 'falls'} after {start * 1e6:.4f} us")
+
+    # The output bridge puts an unknown logic value at mid-supply, just across the threshold
+    settled = np.interp(edges[0] + UNKNOWN_CHECK, time, lock)
+    if not (settled > 0.9 * vdd if edge == "rise" else settled < 0.1 * vdd):
+        raise measure.MeasureError(f"lock sits at {settled:.3f} V, {UNKNOWN_CHECK * 1e9:.0f} ns after it crosses {level:.3f} V "
+                                   f"at {edges[0] * 1e6:.4f} us, so the detector's output is unknown")
+    return float(edges[0])

@@ -7,10 +7,11 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path, names=()):
+def read_wrdata(path, names=(), scale="time"):
     """Read a file that ngspice wrote with wr_singlescale and wr_vecnames set.
 
-    Returns a dict of arrays keyed 'time' and each vector name as its header spells it.
+    Returns a dict of arrays keyed by the scale (time, or frequency for a noise spectrum) and
+    each vector name as its header spells it.
     Any missing, short, ragged or non-numeric content raises WaveformError.
     """
     path = Path(path)
@@ -21,8 +22,8 @@ def read_wrdata(path, names=()):
         raise WaveformError(f"{path}: {len(lines)} lines, too short to be a waveform")
 
     header = lines[0].split()
-    if header[0].lower() != "time" or len(header) < 2:
-        raise WaveformError(f"{path}: the first line must name time and at least one vector, not {lines[0][:60]!r}")
+    if header[0].lower() != scale or len(header) < 2:
+        raise WaveformError(f"{path}: the first line must name {scale} and at least one vector, not {lines[0][:60]!r}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -37,10 +38,10 @@ def read_wrdata(path, names=()):
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: holds nan or inf")
 
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
-    data = {"time": time}
+    axis = table[:, 0]
+    if np.any(np.diff(axis) < 0):
+        raise WaveformError(f"{path}: {scale} runs backwards")
+    data = {scale: axis}
     for column, name in enumerate(header[1:], start=1):
         data[name] = table[:, column]
 

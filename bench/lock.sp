@@ -20,23 +20,29 @@ xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
 xdut ref en clk fdiv vdd 0 angleclock
 
 * LOADS
-* clk pin: a buf_8 input and 50 fF of routing; fdiv: the lock detector's first flop
+* clk pin: a buf_8 input and 50 fF of routing
 xclk_load clk_load clk vdd_bench 0 sg13g2_buf_8
 xclk_wire clk 0 cparasitic c=50f
-xfdiv_load fdiv_load fdiv vdd_bench 0 sg13g2_buf_1
 xfdiv_wire fdiv 0 cparasitic c=10f
+
+* LOCK DETECTOR
+* The RTL runs in Icarus through d_cosim. The bridges draw no current, so each input carries the
+* Liberty input capacitance of the sg13g2_stdcell flop pins on it (typical library)
+.include lock_detector.inc
 
 * A 0.25 ns maximum step stopped the fast-corner run on 'timestep too small' at 6.8 us
 .tran 50p 30.1u 0 0.1n
-.save v(clk) v(xdut.vctrl) v(ref) v(en) i(vsup)
+.save v(clk) v(xdut.vctrl) v(ref) v(en) v(lock) i(vsup)
 
 .control
+* d_cosim would cut trtol to 1 for the whole circuit; 7 is the default that the run takes without it
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
 * Integrate before resampling, so the current's narrow spikes are not lost
 let supply_charge = -integ(i(vsup))
-linearize v(clk) v(xdut.vctrl) v(ref) v(en) supply_charge
-wrdata lock.wrdata v(clk) v(xdut.vctrl) v(ref) v(en) supply_charge
+linearize v(clk) v(xdut.vctrl) v(ref) v(en) v(lock) supply_charge
+wrdata lock.wrdata v(clk) v(xdut.vctrl) v(ref) v(en) v(lock) supply_charge
 .endc
 .end

@@ -3,7 +3,7 @@ set -u
 cd "$(dirname "$0")/.."
 
 CONFIG=crossings/angleclock.toml
-BENCHES="vco_tune vco_start pump_sweep pump_follower"
+BENCHES="vco_tune vco_start pump_sweep pump_follower model"
 CORNERS="ss_hot_bcs ff_cold ff_hot_low ss_cold_bcs"
 JOBS=${JOBS:-2}
 OUT=build/crossings

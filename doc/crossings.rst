@@ -106,7 +106,7 @@ Met: every row at all four crossings, pump_follower_stability at ff_cold only af
 
 In the run above, the pump_follower bench at ff_cold stopped before its own deck. It first finds the crossing's lock voltage from three VCO points (``angleclock.vlock``), and that VCO run, with its 0.25 ns maximum step, stopped on ngspice's 'Timestep too small' at 508.6 ns with trouble at node vctrl. With a 0.1 ns step the coarse points (0.264, 0.660 and 1.056 V) ran, but the parabola through them put the lock point at 0.940 V, and the fine points 40 mV apart about it gave 59.12 to 49.55 MHz, which do not bracket 64 MHz, so the search gave up. The floor bends the curve near the supply, where this crossing locks (note *Lock-voltage search missed at ff_cold*).
 
-The search was mended: the VCO-point run takes the 0.1 ns maximum step that the vco_tune, relock and lock decks take, and a fine window that misses 64 MHz moves along the straight line through its outer points, at most three windows. ``signoff sim crossings/angleclock.toml pump_follower --corner ff_cold -j 1`` on the working tree of commit 4f5ed22 with that change (3.6 CPU minutes) found the lock point at 0.874 V in its second window and gave overshoot_pct 0.035, step gain 0.9816 and |dummy - out| 1.93 mV. The other fifteen runs above were not repeated with the mended search; their VCO benches do not use it, and pump_follower at the three other crossings found its lock point in the first window.
+The search was mended: the VCO-point run takes the 0.1 ns maximum step that the vco_tune, relock and lock decks take, and a fine window that misses 64 MHz moves along the straight line through its outer points, at most three windows. ``signoff sim crossings/angleclock.toml pump_follower --corner ff_cold -j 1`` on the working tree of commit 4f5ed22 with that change (3.6 CPU minutes) found the lock point at 0.874 V in its second window and gave overshoot_pct 0.035, step gain 0.9816 and \|dummy - out\| 1.93 mV. The other fifteen runs above were not repeated with the mended search; their VCO benches do not use it, and pump_follower at the three other crossings found its lock point in the first window.
 
 The closest figures are f at VDD - 0.25 V at ff_hot_low, 51.74 MHz against at most 56 MHz (7.6% of the limit), where the PMOS threshold is lowest and the control leg still conducts 0.25 V below a low supply, and the floor at ss_cold_bcs, 34.64 MHz against at least 20 MHz.
 
@@ -225,7 +225,7 @@ Not run
 -------
 
 - pump_follower at ff_cold failed in the ``make crossings`` run (above); its figure is from the one run after the search was mended, and ``make crossings`` was not run whole again.
-- The loop model is not built, so its bench was not run at the crossings, and the damping at the crossings is not known.
+- The loop model was not part of this ``make crossings`` run. Its bench ran once at each crossing afterwards, on its own (record *Loop model*, section Crossings): the continuous phase margin stays above 45 deg at every crossing, by 1.4 deg at ss_hot_bcs, where the damping falls to 0.55. ``make crossings`` now runs the model bench too, and has not been run whole since.
 - The lock, relock, offset and power-down benches were not run at the crossings, because they are not the blocks' shortest benches. The mean of \|dummy - out\| that relock prints was therefore not recorded at the crossings.
 - The divider was not run at the crossings.
 - Mismatch was not run; every figure is from the nominal netlists.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector (L1). After the first cut, the changed plan (self-biased floor reference, steered pump with a dummy follower, filter resized to the measured Kvco, layout, CI budget) was read again by one reviewer, with the first cut's measured figures in hand (cases D1 to D8). Each case below was worked by reading and arithmetic, with no simulation. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where that part is not built yet, the case stands in ``signoff/pending`` under the part's key.
+The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector (L1). After the first cut, the changed plan (self-biased floor reference, steered pump with a dummy follower, filter resized to the measured Kvco, layout, CI budget) was read again by one reviewer, with the first cut's measured figures in hand (cases D1 to D8). Each case below was worked by reading and arithmetic, with no simulation. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Every part that a case names is built.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - The PFD's hold delay of Tref/2 costs about 8 deg at the 354 kHz crossover, so the sampled margin is 45 deg at typical and 42 deg at the fast corner.
      - Serious
      - None within the specification, which fixes fn, damping and C2 = C1/10. The phase-margin row stays the continuous-time linearized loop, and the loop gain q is held between 0.85 and 1.5 of typical at every corner.
-     - The loop model prints the sampled margin beside the row. The model is not built yet (pending ``model``).
+     - The ``model`` bench prints phase_margin_deg and sampled_margin_deg at every corner: 53.18, 52.60 and 54.77 deg continuous, 45.18, 46.21 and 43.54 deg sampled at typical, slow and fast (record *Loop model*). The relock runs on transistors and on the model from the same start show the real damping (record *Loop model*, relock plot in the datasheet).
    * - R3
      - A reference held high or low after lock leaves lock asserted, because a detector clocked by ref alone closes no more windows. A 6-bit count reads 96 edges (VCO stuck near 192 MHz) as 32.
      - Serious
      - An 8-bit Gray counter, and a watchdog in the fdiv domain that clears lock when ref stops.
-     - Self-checking lock detector bench (ref held high and low after lock, ref absent at enable, fdiv at three times its rate, fdiv stopped). Not built yet (pending ``lock_detect``).
+     - The ``lock_detect`` bench's cases ref_held_high, ref_held_low, ref_absent, fdiv_three_times and fdiv_stopped, around the model at typical (record *Lock detector*). The planted fault ``lock_detect_narrow_counter`` narrows the counter to six bits and fails fdiv_three_times.
    * - R4
      - As stdcell transistors, the lock detector would add about 1,500 devices and turn the 10 minute lock run into about 2 hours a corner.
      - Serious
      - The lock bench runs the detector RTL through ngspice's d_cosim with Icarus, loaded with stdcell input capacitance.
-     - ``lock`` bench figure lock_assert_us and a variant with a 1 us en-low pulse at 20 us. Not built yet (pending ``lock_detect_cosim``). The lock bench now loads fdiv with a stdcell buffer input in its place.
+     - The ``lock`` bench runs ``rtl/lock_detect.sv`` in Icarus through d_cosim, with the Liberty pin capacitance on ref, fdiv and en, and prints lock_assert_us beside lock_time_us at every corner. ``make lock-en-pulse`` clears and restores lock with a 1 us en-low pulse at 20 us (record *Lock detector on the transistor loop*).
    * - R5
      - A floor target of 27 to 48 MHz at every corner needed a typical floor of at least 38.6 and at most 34.3 MHz, which is empty.
      - Serious
@@ -41,7 +41,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - Lock time was budgeted from f(0) and left out the PFD's duty. Acquisition is slew-limited and set by the lock voltage.
      - Minor
      - Lock time is budgeted as V_lock (C1 + C2) / (d Icp), about 10 us at every corner.
-     - ``lock`` prints vctrl_final_v beside lock_time_us at each corner. The model's lock time against V_lock comes with the model.
+     - ``lock`` prints vctrl_final_v beside lock_time_us at each corner, and the ``model`` bench prints lock_time_us beside vlock_v: 10.42, 9.30 and 7.80 us at 0.684, 0.355 and 0.918 V (record *Loop model*). The record *Error budget* splits lock time into start-up, slewing and linear settling.
    * - R7
      - A pump rule of "within 10% of 15 uA" contradicted a pump current that must rise 1.4x at the fast corner.
      - Minor
@@ -51,7 +51,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - The worst f(0), floor and damping fall between the three corners (ff 1.32 V -40 C, ss 1.08 V 105 C with bcs passives).
      - Minor
      - Short benches run once at the crossings that the specification's ranges allow.
-     - ``make crossings``, recorded in *Crossings*. The model's runs at the crossings come with the model (pending ``crossings``).
+     - ``make crossings``, recorded in *Crossings*. The ``model`` bench ran once at each of the four crossings (record *Loop model*): phase margin 46.41 to 53.68 deg, damping 0.547 to 0.728, lock 8.17 to 10.42 us.
    * - R9
      - About 90 to 125 CPU minutes of CI make 45 to 63 minutes on two cores.
      - Minor
@@ -61,7 +61,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - In lock, ref and fdiv edges arrive within 1.5 ns of each other. A watchdog that samples a ref toggle flop with fdiv reads the same value at every sample when jitter alternates the edge order, so it clears lock while the loop is locked. Sampling ref directly is worse.
      - Serious
      - Divide ref by 8 in its own domain, synchronise that count into the fdiv domain, and clear lock after four fdiv edges with no change (case D5).
-     - A lock detector bench case whose ref edges alternate early and late about fdiv, with lock held. Not built yet (pending ``lock_detect``).
+     - The ``lock_detect`` bench's case ref_alternating, whose ref edges alternate 1.5 ns early and late about the model's fdiv for five windows with lock held (record *Lock detector*).
    * - D1
      - Once every bench runs the extracted VCO, an unlabelled ring node takes the extractor's name. ngspice then ignores its ``.ic`` with a warning and exits 0, and the ring starts from its metastable point, which is case R1 again.
      - Serious
@@ -81,24 +81,24 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - A pump reference that rises at the slow corner (an NMOS Vgs over rppd) gives 0.8 to 0.87 of the typical current at the fast corner, where q then falls to about 0.5 and the continuous margin to 43 deg.
      - Serious
      - The pump reference stays (VDD - Vsg)/R, which rises at the fast corner. The slow corner's extra loop gain comes from the VCO's gain at its lock point, and q is computed at each corner from the measured Kvco and pump current.
-     - The pump reference stays (VDD - Vsg)/R. q and both margins at each corner are in the record *Loop gain at the corners*, from ``sizing/corners.py``.
+     - The pump reference stays (VDD - Vsg)/R. q and both margins at each corner are in the record *Loop gain at the corners*, from ``sizing/corners.py``, and the phase-margin row is now judged on the ``model`` bench at every corner, from its own block runs (record *Loop model*).
    * - D5
      - After ref stops, eight unchanged fdiv edges plus the synchroniser take 2.0 to 3.4 us to clear lock.
      - Minor
      - Clear after four unchanged fdiv edges, and hold lock falling to 3 us in the bench.
-     - The lock detector bench cases for ref held high and held low. Not built yet (pending ``lock_detect``).
+     - The ``lock_detect`` bench's cases ref_held_high and ref_held_low, which hold lock falling to 3 us after the last ref edge. The watchdog clears lock on the seventh fdiv edge after it, within 2.24 us at the floor (record *Lock detector*).
    * - D6
      - No five-transistor follower keeps a wide margin at both ends of the lock range. Outside its range the follower costs about 7.5 fC per switch edge.
      - Minor
-     - The follower must work at each corner's own lock point, where its stability row is taken, and the relock bench prints the mean of |dummy - out| over its last microsecond.
+     - The follower must work at each corner's own lock point, where its stability row is taken, and the relock bench prints the mean of \|dummy - out\| over its last microsecond.
      - The ``pump_follower_stability`` row at every corner, taken at the corner's own V_lock from the VCO points. The follower became a complementary pair. ``relock`` prints dummy_error_mv.
    * - D7
      - The lock-time budget used the old filter and two different slow lock points.
      - Minor
      - The budget is restated with the first cut's measured V_lock at each corner (*ANGLECLOCK architecture*, Budgets).
-     - The lock rows on transistors at every corner. The model's lock time comes with the model (pending ``model``).
+     - The lock rows on transistors at every corner, and the model's lock time at every corner (record *Loop model*).
    * - D8
      - Once the VCO is extracted, a slip planted in its schematic reaches only LVS, so the first cut's planted fault (floor resistor a decade short) stops failing vco_reach_low.
      - Minor
      - Planted circuit faults move to the pump, bias, filter or divider, and VCO slips go into the layout script.
-     - The VCO slip moved into the layout script (``tests/faults/vco_layout_open_capacitor.patch``, caught by LVS in the VCO's configuration). The circuit fault is in the bias block: its reference PMOS with the gate on vss in place of enb (``tests/faults/bias_reference_always_on.patch``), which leaves the reference leg on at en low. By hand, ``signoff sim signoff/angleclock.toml powerdown --corner fast`` gave 7.16 uA with it against 0.384 uA without (limit 2 uA); signoff's faults check runs it in CI.
+     - The VCO slip moved into the layout script (``tests/faults/vco_layout_open_capacitor.patch``, caught by LVS in the VCO's configuration). The circuit fault is in the bias block: its reference PMOS with the gate on vss in place of enb (``tests/faults/bias_reference_always_on.patch``), which leaves the reference leg on at en low. By hand, ``signoff sim signoff/angleclock.toml powerdown --corner fast`` gave 7.16 uA with it against 0.384 uA without (limit 2 uA); signoff's faults check runs it in CI. The fault that moves a model figure is in the loop filter: its third R1 segment wired from the first segment's end (``tests/faults/loop_filter_r1_segment_skipped.patch``), which cuts R1 to two thirds and the model's phase margin to 41.92, 41.07 and 44.65 deg at typical, slow and fast in hand runs of the ``model`` bench (limit 45 deg).

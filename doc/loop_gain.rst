@@ -1,7 +1,7 @@
 Loop gain at the corners
 ========================
 
-The filter is sized by the Holladay procedure at the typical lock point, so the loop at the other corners is judged by q = Icp \|Kvco\| R1^2 C1 / N, normalised to typical. The budget holds q between 0.85 and 1.5 at every corner, where the continuous-time phase margin is 51 deg or more and the sampled margin 44 deg or more (*ANGLECLOCK architecture*, Budgets, Phase margin). The specification's phase-margin row (at least 45 deg) is taken on the loop model's linearized loop, which is not built, so the margins below are a record from the transistor benches and not that row.
+The filter is sized by the Holladay procedure at the typical lock point, so the loop at the other corners is judged by q = Icp \|Kvco\| R1^2 C1 / N, normalised to typical. The budget holds q between 0.85 and 1.5 at every corner, where the continuous-time phase margin is 51 deg or more and the sampled margin 44 deg or more (*ANGLECLOCK architecture*, Budgets, Phase margin). The specification's phase-margin row (at least 45 deg) is taken on the loop model's linearized loop (record *Loop model*), so the margins below are a record from the transistor benches and not that row. The model bench, from its own block runs, gives the same margins within 0.03 deg.
 
 Method
 ------
@@ -49,7 +49,7 @@ with CORNER each of typical, slow and fast. They took these CPU minutes:
      - 8.4
      - 8.9
 
-Every ``vco_tune`` and ``pump_sweep`` run exited 0. Every ``relock`` run exited 1, because its model_agreement row printed no figure (the loop model is not built); its settling and ripple rows printed figures and were met.
+Every ``vco_tune`` and ``pump_sweep`` run exited 0. Every ``relock`` run exited 1, because its model_agreement row printed no figure (the loop model was not built then); its settling and ripple rows printed figures and were met.
 
 Results
 -------
@@ -170,7 +170,7 @@ The chord reads 8% low at typical and 11% high at fast against these 40 mV slope
 Not run
 -------
 
-- The loop model is not built, so the specification's phase-margin row has no figure, and these margins stand as a record.
+- When these runs were made the loop model was not built. The specification's phase-margin row is now printed by the model bench (record *Loop model*).
 - No mismatch was run.
 - The loop gain was not computed at the crossings.
 

@@ -109,7 +109,7 @@ Not run
 -------
 
 - Only the typical corner was run with a shift. The slow corner, where the relock settling row is nearest its limit (3.076 us in the README, section Results), was not.
-- No model run was made, because the loop model is not built yet.
+- No model run was made, because the loop model was not built when these runs were made.
 
 Earlier record: the first cut at 20 ns
 --------------------------------------
@@ -191,4 +191,4 @@ Not run in the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 - Only the typical corner was run with a shift. The slow corner, where case R1 found settling nearest to the 4 us row, was not.
-- No model run was made, because the loop model is not built yet.
+- No model run was made, because the loop model was not built when these runs were made.

@@ -152,3 +152,23 @@ def test_run_cut_short_fails():
     data = read_wrdata(CASES / "clock_good.wrdata")
     with pytest.raises(WaveformError):
         require_span(data, 0, 30e-6)
+
+
+# SLOPE
+
+def test_slope_of_a_known_line():
+    assert measure.slope([1.14, 1.2, 1.26], [70e6, 64e6, 58e6]) == pytest.approx(-100e6, rel=1e-9)
+
+
+def test_slope_keeps_its_sign_in_either_order():
+    assert measure.slope([1.26, 1.14, 1.2], [58e6, 70e6, 64e6]) == pytest.approx(-100e6, rel=1e-9)
+    assert measure.slope([1.14, 1.26], [58e6, 70e6]) == pytest.approx(100e6, rel=1e-9)
+
+
+def test_slope_refuses_missing_or_equal_inputs():
+    with pytest.raises(MeasureError):
+        measure.slope([1.2], [64e6])
+    with pytest.raises(MeasureError):
+        measure.slope([1.2, 1.2], [64e6, 65e6])
+    with pytest.raises(MeasureError):
+        measure.slope([1.14, 1.26], [64e6, float("nan")])

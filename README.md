@@ -15,32 +15,51 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. The figures are from `.ci/run` in a clean clone of commit 3bb3efd on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. signoff's table calls them "met on the schematic" because the other blocks are schematic netlists; every bench in it simulates the extracted VCO.
+The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. The letter names the run, as listed in the datasheet (`doc/datasheet.rst`, section Runs): C is `.ci/run` in a clean clone of commit 3bb3efd on 8 cores, and M, R, L, J and D are `signoff sim` runs of the model, relock, lock, jitter and lock-detector benches on the working tree of commit f758906 with this work added. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
 
 | Row | Limit | Unit | typical | slow | fast | From |
 |---|---|---|---|---|---|---|
-| relock_settling | ≤ 4 | us | 2.325 (+42%) | 3.076 (+23%) | 1.950 (+51%) | extracted VCO |
-| relock_ripple | ≤ 8 | mV | 0.199 (+98%) | 0.588 (+93%) | 0.163 (+98%) | extracted VCO |
-| lock_typical | ≤ 25 | us | 10.17 (+59%) |  |  | extracted VCO |
-| lock_transistors | ≤ 25 | us | 10.17 (+59%) | 10.42 (+58%) | 8.795 (+65%) | extracted VCO |
-| vco_reach_high | ≥ 72 | MHz | 161.98 (+125%) | 89.31 (+24%) | 242.88 (+237%) | extracted VCO |
-| vco_reach_low | ≤ 56 | MHz | 42.50 (+24%) | 26.57 (+53%) | 46.19 (+18%) | extracted VCO |
-| vco_floor | ≥ 20 | MHz | 42.37 (+112%) | 26.57 (+33%) | 43.30 (+116%) | extracted VCO |
-| vco_startup | ≤ 500 | ns | 65.62 (+87%) | 100.09 (+80%) | 59.21 (+88%) | extracted VCO |
-| pump_follower_stability | ≤ 20 | % | 0.033 | 0.000 | 0.070 | extracted VCO |
-| phase_offset | -1.5 to 1.5 | ns | -0.0549 (+96%, worst of 20) |  |  | extracted VCO |
-| locked_supply | ≤ 200 | uA | 92.73 (+54%) |  |  | extracted VCO |
-| powerdown_supply | ≤ 2 | uA |  |  | 0.384 (+81%) | extracted VCO |
+| lock_time | ≤ 25 | us | 10.42 (+58%) | 9.295 (+63%) | 7.795 (+69%) | model, M |
+| lock_time_stretch | ≤ 12 | us | 10.42 (+13%) | 9.295 (+23%) | 7.795 (+35%) | model, M |
+| phase_margin | ≥ 45 | deg | 53.18 (+18%) | 52.60 (+17%) | 54.77 (+22%) | model, M |
+| relock_settling | ≤ 4 | us | 2.325 (+42%) | 3.076 (+23%) | 1.950 (+51%) | extracted VCO, R |
+| relock_ripple | ≤ 8 | mV | 0.199 (+98%) | 0.588 (+93%) | 0.163 (+98%) | extracted VCO, R |
+| model_agreement | ≤ 20 | % | 0.001 | 0.002 | 6.41 (+68%) | model and extracted VCO, R |
+| lock_typical | ≤ 25 | us | 10.17 (+59%) |  |  | extracted VCO, L |
+| lock_transistors | ≤ 25 | us | 10.17 (+59%) | 10.42 (+58%) | 8.795 (+65%) | extracted VCO, L |
+| vco_reach_high | ≥ 72 | MHz | 161.98 (+125%) | 89.31 (+24%) | 242.88 (+237%) | extracted VCO, C |
+| vco_reach_low | ≤ 56 | MHz | 42.50 (+24%) | 26.57 (+53%) | 46.19 (+18%) | extracted VCO, C |
+| vco_floor | ≥ 20 | MHz | 42.37 (+112%) | 26.57 (+33%) | 43.30 (+116%) | extracted VCO, C |
+| vco_startup | ≤ 500 | ns | 65.62 (+87%) | 100.09 (+80%) | 59.21 (+88%) | extracted VCO, C |
+| period_jitter (estimate) | ≤ 30 | ps | 15.74 (+48%) | 8.400 (+72%) | 30.33 (-1%, stretch row missed) | extracted VCO, J |
+| pump_follower_stability | ≤ 20 | % | 0.033 | 0.000 | 0.070 | extracted VCO, C |
+| phase_offset | -1.5 to 1.5 | ns | -0.0549 (+96%, worst of 20) |  |  | extracted VCO, C |
+| locked_supply | ≤ 200 | uA | 92.93 (+54%) |  |  | extracted VCO, L |
+| powerdown_supply | ≤ 2 | uA |  |  | 0.384 (+81%) | extracted VCO, C |
+| lock_detect_bench | 0 | failures | 0 |  |  | RTL around the model, D |
+| lock_detect_reset | 0 | unknown outputs | 0 |  |  | RTL in Icarus, D |
+| lock_detect_routing | 0 | violations | 0 |  |  | ORFS flow, D |
+| lock_detect_setup | ≥ 0 | ns | 30.10 (worst of slow and fast) |  |  | ORFS flow, D |
+| lock_detect_hold | ≥ 0 | ns | 0.110 (worst of slow and fast) |  |  | ORFS flow, D |
 
-In the same run the relock bench found the lock voltage at 0.680, 0.354 and 0.911 V, with first PFD pulses of 0.445, 0.730 and 0.325 ns and a mean |dummy - out| of 0.33, 6.15 and 3.64 mV. The VCO's own configuration (`signoff run signoff/vco.toml`, same run) gave SIGNOFF PASS: DRC clean, LVS match, 161.1 fF of extracted wiring, area 1799.5 um^2, and f at 0.2 V of 162.01, 89.32 and 242.92 MHz at typical, slow and fast with kit-cell loads (row at least 72 MHz). The models configuration gave SIGNOFF OPEN: 12 of 20 rows met, the other eight (the model's and the lock detector's) listed in `signoff/pending`. The run took 4301 s (71.7 minutes) of wall time, of which the spec group took 3105 s.
+The model's sampled phase margin is 45.18, 46.21 and 43.54 deg; the row is the continuous-time margin (*Design review*, case R2). In the transistor lock runs the lock detector, as RTL in Icarus through ngspice's d_cosim, asserted lock 16.545 us after en at every corner, at the end of the second good 4 us window. In run C the relock bench found the lock voltage at 0.680, 0.354 and 0.911 V, and the VCO's own configuration (`signoff run signoff/vco.toml`) gave SIGNOFF PASS: DRC clean, LVS match, 161.1 fF of extracted wiring, area 1799.5 um^2, and f at 0.2 V of 162.01, 89.32 and 242.92 MHz at typical, slow and fast (row at least 72 MHz).
 
-The planted faults: a bias slip (`tests/faults/bias_reference_always_on.patch`, the reference PMOS's gate on vss in place of enb, which leaves the reference leg on in power-down) caught by signoff's faults check in the same run (row powerdown_supply at fast; 7.16 uA against 2 uA in a hand run, 0.384 uA without it), and a layout slip in the VCO (one ring node's capacitor left unconnected) caught by LVS in the VCO's configuration.
+Four planted faults, each a patch that signoff applies to a copy:
 
-Not built yet, and listed in `signoff/pending`: the loop model and its rows (lock_time, lock_time_stretch, phase_margin, model_agreement), the lock detector and its five rows, and the jitter estimate (period_jitter). The same list holds the CI time, which is not met: each lock run takes 46 to 52 minutes on one core of the 8-core run above, against 15 (record *Lock run tolerances*), and the follower's range, which does not reach VDD - 0.25 V at the fast corner.
+| Fault | Slip | Caught by |
+|---|---|---|
+| `bias_reference_always_on` | the bias reference PMOS's gate on vss in place of enb, so its leg runs in power-down | powerdown_supply at fast (7.16 uA in a hand run) |
+| `loop_filter_r1_segment_skipped` | the third R1 segment wired from the first one's end, so R1 is two thirds of its value | phase_margin on the model (41.92, 41.07 and 44.65 deg in hand runs) |
+| `vco_layout_open_capacitor` | one ring node's capacitor left unconnected in the layout script | LVS in the VCO's configuration |
+| `lock_detect_narrow_counter` | the lock detector's fdiv counter six bits wide, so 96 edges read as 32 | lock_detect_bench (case fdiv_three_times) |
+
+Not met, and listed in `signoff/pending`: the CI time (each lock run takes 41 to 52 minutes on one core against 15, and CI about 70 minutes on 8 cores against 30; record *Lock run tolerances*), the follower's range, which does not reach VDD - 0.25 V at the fast corner, and the period jitter estimate at the fast corner, 30.33 ps against the 30 ps stretch row.
 
 ![Lock from enable at typical](doc/lock_typical.png)
 
-The lock plot is drawn by `python3 -m angleclock.plots lock` from the typical lock run of the clean-clone `.ci/run` of commit 3bb3efd, on the extracted VCO. `make lock` repeats it.
+The lock plot is drawn by `python3 -m angleclock.plots lock` from a typical lock run on the extracted VCO. `make lock` repeats it.
+
+![Relock at the three corners, transistors and model](doc/relock.png)
 
 ![VCO layout](doc/vco_layout.png)
 
@@ -54,13 +73,13 @@ The tests, which CI runs: pytest on the measurement and sizing code, then `signo
 
     make test
 
-Both commands install the Python package and its dependencies first (once, into `python3`), and build the VCO's layout (`make layout`, which installs gdstk into `$PYTHON_EXE`, the Python that has the klayout module).
+Both commands install the Python package and its dependencies first (once, into `python3`), build the VCO's layout (`make layout`, which installs gdstk into `$PYTHON_EXE`, the Python that has the klayout module), and compile the lock detector for the lock bench's d_cosim (`build/rtl/lock_detect.vvp`).
 
-Other targets: `make layout` (the drawn VCO, `build/gds/vco.gds`), `make layout-plot` (its picture, `doc/vco_layout.png`), `make pump-sweep` (pump current against control voltage at each corner), `make vco-mismatch` (the VCO's floor and reach over 20 fixed mismatch seeds at typical), `make relock-start` (relock with its first ref edge moved by 2 ns and 20 ns), `make crossings` (short benches at the crossings of the specification's ranges), `make tables` and `make sizing` (the gm/ID and inverter-delay tables, and the first-cut sizes from them). `python3 sizing/corners.py` prints the loop gain and both phase margins at each corner from `vco_tune` and `pump_sweep` runs.
+Other targets: `make layout` (the drawn VCO, `build/gds/vco.gds`), `make layout-plot` (its picture, `doc/vco_layout.png`), `make pump-sweep` (pump current against control voltage at each corner), `make vco-mismatch` (the VCO's floor and reach over 20 fixed mismatch seeds at typical), `make relock-start` (relock with its first ref edge moved by 2 ns and 20 ns), `make crossings` (short benches and the model at the crossings of the specification's ranges), `make lock-en-pulse` (the lock run with a 1 us en-low pulse at 20 us, which clears lock), `make vco-pushing` (the VCO's supply pushing at its lock voltage), `make offset-budget` (the shares of the static phase offset), `make tables` and `make sizing` (the gm/ID and inverter-delay tables, and the first-cut sizes from them). `python3 sizing/corners.py` prints the loop gain and both phase margins at each corner from `vco_tune` and `pump_sweep` runs.
 
 ## Tools
 
-The project needs the `signoff` command, the machine's tested sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. It also needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, `$PYTHON_EXE` pointing at a Python with the klayout module, and Python 3.11 with numpy, scipy, matplotlib and gdstk (pytest for the tests), which the Makefile installs.
+The project needs the `signoff` command, the machine's tested sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with its d_cosim bridge to Icarus, Icarus Verilog 13, Yosys and OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, the IHP SG13G2 PDK under `PDK_ROOT`, `$PYTHON_EXE` pointing at a Python with the klayout module, and Python 3.11 with numpy, scipy, matplotlib and gdstk (pytest for the tests), which the Makefile installs. `.ci/run` stops at once if one of the machine's tools is missing.
 
 ## Layout of the project
 
@@ -68,10 +87,15 @@ The project needs the `signoff` command, the machine's tested sign-off tool. Its
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and `angleclock.spice`, which holds the wiring only |
 | `bench/` | ngspice testbenches and their Python post-processing, `bench/blocks/` block testbenches |
-| `angleclock/` | measurements (frequency, lock time, phase offset, ripple, supply current) as Python |
+| `angleclock/` | measurements (frequency, lock time, phase offset, ripple, supply current, jitter) and the model's block runs as Python |
 | `sizing/` | gm/ID and inverter-delay tables generated in ngspice, the sizing script and the loop gain at the corners |
 | `layout/` | the gdstk script that draws the VCO, with the kit's PCells, and its plot |
+| `model/` | the real-number SystemVerilog loop model for Icarus, and its linearized loop (`loop.py`) |
+| `rtl/` | the lock detector in SystemVerilog |
+| `tb/` | the lock detector's testbench, reset test and its wrapper for d_cosim |
+| `flow/` | the lock detector's configuration and constraints for the stock ORFS flow |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `crossings/` | a configuration for runs at the crossings of the specification's ranges |
+| `records/` | a configuration with the sign-off corners and no rows, for records run by hand |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, datasheet, design notes and plots |
