@@ -11,7 +11,7 @@ Bench
 ``make`` compiles ``rtl/lock_detect.sv`` with Icarus into ``build/rtl/lock_detect.vvp``, inside the wrapper ``tb/lock_detect_cosim.sv``, and the decks load it from there. Three details of this path had to be set:
 
 - Icarus takes a 1 s timescale by default, which rounds every event from ngspice to time zero, so the compile gives 1 ns/1 ps.
-- With an XSPICE code model in the circuit, ngspice cuts the truncation error tolerance trtol from 7 to 1, which made a 3 us trial run three times slower. The decks set ``xtrtol=7``, the value that the lock run takes without the detector.
+- With an XSPICE code model in the circuit, ngspice cuts the truncation error tolerance trtol from 7 to 1. A 3 us trial run of the lock deck with the detector had not finished after 8.3 CPU minutes at trtol 1, and took 7.5 at trtol 7. The decks set ``xtrtol=7``, the value that the lock run takes without the detector.
 - d_cosim passes an input to Icarus only when it changes, so en, low from time zero, never reached the detector's asynchronous resets. The wrapper shows en high for the first picosecond (note *Lock detector unknown in the transistor lock run*).
 
 The post-scripts read lock_assert_us as the first rise of lock after en, and fail when lock never rises, is high already at en, or sits at mid-supply (an unknown output) 1 ns after crossing half the supply.

@@ -15,7 +15,7 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. The letter names the run, as listed in the datasheet (`doc/datasheet.rst`, section Runs): C is `.ci/run` in a clean clone of commit 3bb3efd on 8 cores, and M, R, L, J and D are `signoff sim` runs of the model, relock, lock, jitter and lock-detector benches on the working tree of commit f758906 with this work added. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
+The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. Every figure is from `.ci/run` in a clean clone of commit 4e15fd3 on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. The letter names the earlier run that first printed it, the same to its last digit, as listed in the datasheet (`doc/datasheet.rst`, section Runs): C is `.ci/run` in a clean clone of commit 3bb3efd, and M, R, L, J and D are `signoff sim` runs of the model, relock, lock, jitter and lock-detector benches on the working tree of commit f758906 with this work added. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
 
 | Row | Limit | Unit | typical | slow | fast | From |
 |---|---|---|---|---|---|---|
@@ -42,9 +42,9 @@ The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16
 | lock_detect_setup | ≥ 0 | ns | 30.10 (worst of slow and fast) |  |  | ORFS flow, D |
 | lock_detect_hold | ≥ 0 | ns | 0.110 (worst of slow and fast) |  |  | ORFS flow, D |
 
-The model's sampled phase margin is 45.18, 46.21 and 43.54 deg; the row is the continuous-time margin (*Design review*, case R2). In the transistor lock runs the lock detector, as RTL in Icarus through ngspice's d_cosim, asserted lock 16.545 us after en at every corner, at the end of the second good 4 us window. In run C the relock bench found the lock voltage at 0.680, 0.354 and 0.911 V, and the VCO's own configuration (`signoff run signoff/vco.toml`) gave SIGNOFF PASS: DRC clean, LVS match, 161.1 fF of extracted wiring, area 1799.5 um^2, and f at 0.2 V of 162.01, 89.32 and 242.92 MHz at typical, slow and fast (row at least 72 MHz).
+The model's sampled phase margin is 45.18, 46.21 and 43.54 deg; the row is the continuous-time margin (*Design review*, case R2). In the transistor lock runs the lock detector, as RTL in Icarus through ngspice's d_cosim, asserted lock 16.545 us after en at every corner, at the end of the second good 4 us window. The relock bench found the lock voltage at 0.680, 0.354 and 0.911 V. In the run of commit 4e15fd3 the models configuration gave SIGNOFF PASS (spec 20 of 20 rows in 2847 s, faults 3 of 3 in 551 s), with the stretch row period_jitter missed at fast as a note, and the VCO's own configuration (`signoff run signoff/vco.toml`) gave SIGNOFF PASS: DRC clean, LVS match, 161.1 fF of extracted wiring, area 1799.5 um^2, and f at 0.2 V of 162.01, 89.32 and 242.92 MHz at typical, slow and fast (row at least 72 MHz).
 
-Four planted faults, each a patch that signoff applies to a copy:
+Four planted faults, each a patch that signoff applies to a copy. All four were caught in the run of commit 4e15fd3 (the models configuration's faults check, 3 of 3, and the VCO's own):
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -53,7 +53,7 @@ Four planted faults, each a patch that signoff applies to a copy:
 | `vco_layout_open_capacitor` | one ring node's capacitor left unconnected in the layout script | LVS in the VCO's configuration |
 | `lock_detect_narrow_counter` | the lock detector's fdiv counter six bits wide, so 96 edges read as 32 | lock_detect_bench (case fdiv_three_times) |
 
-Not met, and listed in `signoff/pending`: the CI time (each lock run takes 41 to 52 minutes on one core against 15, and CI about 70 minutes on 8 cores against 30; record *Lock run tolerances*), the follower's range, which does not reach VDD - 0.25 V at the fast corner, and the period jitter estimate at the fast corner, 30.33 ps against the 30 ps stretch row.
+Not met, and listed in `signoff/pending`: the CI time (each lock run takes 41 to 52 minutes on one core against 15, and CI 64 to 72 minutes on 8 cores against 30, 64.3 in the run of commit 4e15fd3; record *Lock run tolerances*), the follower's range, which does not reach VDD - 0.25 V at the fast corner, and the period jitter estimate at the fast corner, 30.33 ps against the 30 ps stretch row.
 
 ![Lock from enable at typical](doc/lock_typical.png)
 
