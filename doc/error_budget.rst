@@ -59,7 +59,7 @@ In lock the PFD's inputs settle at the skew at which the pump's net charge per r
 - the reset overlap, in which both switches conduct for a few hundred picoseconds, times the difference of source and sink current, ``(I_source t_dn - I_sink t_up) / Icp``;
 - the charge that each switch edge injects and the skew between the up and down paths, which is the rest.
 
-The ``offset_budget`` bench (records configuration, ``make offset-budget``) finds the lock voltage from the VCO as the offset bench does, then holds an idle pump with the filter at that voltage, a pump with only its source on and one with only its sink on, and fires the PFD with both inputs from one source, so that each output's pulse is the reset overlap. Its shares are in nanoseconds of ref lead, with the sign of the offset bench (negative: ref lags). The offset itself is the offset bench without mismatch (``--samples 0``). All runs were made with ``signoff sim signoff/angleclock.toml BENCH --corner CORNER -j 1`` on the working tree of commit f758906 with the ``offset_budget`` bench added to that configuration (it has since moved to the records configuration unchanged), with the extracted VCO.
+The ``offset_budget`` bench (records configuration, ``make offset-budget``) finds the lock voltage from the VCO as the offset bench does, and holds an idle pump with the filter at that voltage, so that the holding current is the leakage. The source and sink currents at the lock voltage and the reset overlap come from the loop model's block runs (``angleclock.blocks``): the pump's DC sweep, and the PFD with both inputs from one source for four reference periods, whose up and dn widths over the last three are the overlap. Its shares are in nanoseconds of ref lead, with the sign of the offset bench (negative: ref lags). The offset itself is the offset bench without mismatch (``--samples 0``), run with ``signoff sim signoff/angleclock.toml offset --corner CORNER --samples 0 -j 1`` on the working tree of commit f758906 with the extracted VCO. The shares were run with ``signoff sim records/angleclock.toml offset_budget --corner CORNER -j 1`` on the working tree of commit f230841 with this form of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -77,28 +77,28 @@ The ``offset_budget`` bench (records configuration, ``make offset-budget``) find
      - 0.680
      - -0.043
      - 15.24 / 14.96
-     - 0.431 / 0.399
+     - 0.430 / 0.397
      - -0.0004
-     - -0.0247
+     - -0.0251
      - -0.0132
-     - +0.0119
+     - +0.0123
    * - slow
      - 0.354
      - -0.015
      - 10.38 / 10.22
-     - 0.670 / 0.614
+     - 0.666 / 0.609
      - -0.0002
-     - -0.0462
+     - -0.0468
      - -0.0496
-     - -0.0032
+     - -0.0026
    * - fast
      - 0.911
      - -2.754
-     - 20.90 / 20.55
+     - 20.91 / 20.55
      - 0.325 / 0.304
      - -0.0166
-     - -0.0159
+     - -0.0149
      - -0.0141
-     - +0.0184
+     - +0.0174
 
 The specification holds the offset at typical over mismatch; the slow and fast rows are information. The offset is small at every corner because the steered pump keeps both sources running, so a switch edge moves little charge, and the leakage of the short-channel switches is a few nanoamperes even at the fast corner. The largest share is the pump's mismatch over the reset overlap. Over 20 mismatch seeds at typical the offset bench's worst figure was -0.0549 ns (README, section Results), against the specification's ±1.5 ns, so random mismatch of the mirrors adds about 0.04 ns to the nominal -0.013 ns and the row keeps more than 96% of its margin.
