@@ -27,9 +27,20 @@ test: pytest signoff
 pytest: $(DEPENDENCIES)
 	$(PYTHON) -m pytest -q
 
-# Every configuration runs whole; the last line of each is its verdict
+# Every configuration runs whole; the last line of each is its verdict. With four cores or more, the
+# other configurations run one after another on two cores beside the loop's, which takes the rest.
+CORES ?= $(shell nproc)
+OTHER_CONFIGS := $(filter-out signoff/angleclock.toml,$(CONFIGS))
+
 signoff: $(DEPENDENCIES) layout $(LOCK_DETECT_VVP)
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	if [ $(CORES) -ge 4 ]; then \
+		( other=0; for config in $(OTHER_CONFIGS); do signoff run $$config -j 2 || other=1; done; exit $$other ) > build/logs/other-configs.log 2>&1 & beside=$$!; \
+		signoff run signoff/angleclock.toml -j $$(( $(CORES) - 2 )) || status=1; \
+		wait $$beside || status=1; cat build/logs/other-configs.log; \
+	else \
+		for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; \
+	fi; exit $$status
 
 # The whole loop locking at typical, with its plot
 lock: $(DEPENDENCIES) layout $(LOCK_DETECT_VVP)
