@@ -1,4 +1,4 @@
-// Divide by 8 of three toggle stages, cleared while disabled.
+// Divide by 8 of three toggle stages, set to its measured start state while disabled.
 `timescale 1ns / 1fs
 
 module divider (
@@ -22,8 +22,15 @@ module divider (
     if (count == 3'd7) out <= 1'b0;
   end
 
+  // OUT OF RESET HIGH
+  // The TSPC divider can leave reset with its output high, which the PFD takes as an fdiv edge
+  always @(posedge en) begin
+    wait (loaded);
+    if (first_fdiv_edge_s == 0 && divider_early_rise_s >= 0) out <= #(divider_early_rise_s * 1e9) 1'b1;
+  end
+
   always @(negedge en) begin
-    count <= 3'd0;
+    count <= start_count[2:0];
     out <= 1'b0;
   end
 endmodule

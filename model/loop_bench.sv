@@ -3,6 +3,7 @@
 
 module loop_bench;
   real enable_ns, ref_first_ns, stop_ns;
+  real en_low_ns = -1.0, en_low_length_ns = -1.0;  // one en-low pulse, when both are given
   string edges_path;
   int edges;
 
@@ -30,6 +31,12 @@ module loop_bench;
   initial begin
     #(enable_ns);
     en = 1'b1;
+    if ($value$plusargs("en_low_ns=%f", en_low_ns)) begin
+      if (!$value$plusargs("en_low_length_ns=%f", en_low_length_ns)) $fatal(1, "loop_bench: +en_low_ns without +en_low_length_ns");
+      if (!(en_low_ns > enable_ns && en_low_length_ns > 0)) $fatal(1, "loop_bench: the en-low pulse must follow enable");
+      #(en_low_ns - enable_ns) en = 1'b0;
+      #(en_low_length_ns) en = 1'b1;
+    end
   end
 
   initial begin

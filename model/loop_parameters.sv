@@ -13,6 +13,13 @@ package loop_parameters;
   // PFD
   real reset_delay_s = -1.0;
 
+  // START FROM EN AND DISCHARGE AT EN LOW
+  real vco_start_delay_s = -1.0;  // en rising to the ring's first clk edge
+  real divider_first_edges = 0.0;  // clk edges from en up to the first clocked fdiv edge, 1 to 8
+  real divider_early_rise_s = 0.0;  // fdiv rises this long after en as the divider leaves reset, negative for never
+  real c1_discharge_s = -1.0;  // time constants of each node at en low, 0 clears at once
+  real c2_discharge_s = -1.0;
+
   // VCO, rising control
   int vco_points = 0;
   real vco_v[0:MAX_POINTS-1];
@@ -25,8 +32,9 @@ package loop_parameters;
   real pump_sink_a[0:MAX_POINTS-1];
 
   // START STATE
-  // first_fdiv_edge_s = 0 starts from a discharged filter at enable. Otherwise both filter nodes
-  // start at start_vctrl_v with the loop enabled, and the VCO and divider start so that fdiv
+  // first_fdiv_edge_s = 0 starts from a discharged filter at enable, with the ring's measured
+  // start delay and the divider's measured start count at every rise of en. Otherwise both filter
+  // nodes start at start_vctrl_v with the loop enabled, and the VCO and divider start so that fdiv
   // first rises at first_fdiv_edge_s.
   real start_vctrl_v = 0.0;
   real first_fdiv_edge_s = 0.0;
@@ -34,11 +42,11 @@ package loop_parameters;
   int start_count = 0;
 
   bit loaded = 0;
-  bit [5:0] scalars_seen = 6'b0;
+  bit [10:0] scalars_seen = 11'b0;
 
   // TABLE LOOK-UP
   // Straight lines between points, and the end segments' slopes beyond the table
-  function automatic real vco_frequency(real vctrl);
+  function real vco_frequency(real vctrl);
     int index;
     real frequency;
     index = 0;
@@ -47,7 +55,7 @@ package loop_parameters;
     return frequency > 1e6 ? frequency : 1e6;
   endfunction
 
-  function automatic real pump_line(real vctrl, bit sink);
+  function real pump_line(real vctrl, bit sink);
     int index;
     real low, high;
     index = 0;
@@ -112,6 +120,11 @@ package loop_parameters;
       else if (key == "reset_delay_s") reset_delay_s = scalar(path, number, line, key, fields, first, 3);
       else if (key == "start_vctrl_v") start_vctrl_v = scalar(path, number, line, key, fields, first, 4);
       else if (key == "first_fdiv_edge_s") first_fdiv_edge_s = scalar(path, number, line, key, fields, first, 5);
+      else if (key == "vco_start_delay_s") vco_start_delay_s = scalar(path, number, line, key, fields, first, 6);
+      else if (key == "divider_first_edges") divider_first_edges = scalar(path, number, line, key, fields, first, 7);
+      else if (key == "c1_discharge_s") c1_discharge_s = scalar(path, number, line, key, fields, first, 8);
+      else if (key == "c2_discharge_s") c2_discharge_s = scalar(path, number, line, key, fields, first, 9);
+      else if (key == "divider_early_rise_s") divider_early_rise_s = scalar(path, number, line, key, fields, first, 10);
       else if (key == "vco") begin
         if (fields != 3) fail(path, number, line, "expected 'vco VOLTS HERTZ'");
         if (vco_points == MAX_POINTS) fail(path, number, line, "too many VCO points");
@@ -136,11 +149,19 @@ package loop_parameters;
     $fclose(file);
 
     // CHECKS
-    if (scalars_seen != 6'b111111) $fatal(1, "%s: needs r1_ohm c1_f c2_f reset_delay_s start_vctrl_v first_fdiv_edge_s, has %b of them", path, scalars_seen);
+    if (scalars_seen != 11'h7ff)
+      $fatal(1, "%s: needs r1_ohm c1_f c2_f reset_delay_s start_vctrl_v first_fdiv_edge_s vco_start_delay_s divider_first_edges c1_discharge_s c2_discharge_s divider_early_rise_s, has %b of them",
+             path, scalars_seen);
     if (!(r1_ohm > 0 && c1_f > 0 && c2_f > 0)) $fatal(1, "%s: R1, C1 and C2 must be positive", path);
     if (!(reset_delay_s > 0 && reset_delay_s < 10e-9)) $fatal(1, "%s: reset delay %g s is not a PFD's", path, reset_delay_s);
     if (vco_points < 2 || pump_points < 2) $fatal(1, "%s: %0d VCO and %0d pump points, two or more each", path, vco_points, pump_points);
     if (first_fdiv_edge_s < 0) $fatal(1, "%s: first_fdiv_edge_s is negative", path);
+    if (!(vco_start_delay_s >= 0 && vco_start_delay_s < 1e-6)) $fatal(1, "%s: VCO start delay %g s is not a ring's", path, vco_start_delay_s);
+    if (!(divider_first_edges >= 1 && divider_first_edges <= 8 && divider_first_edges == $floor(divider_first_edges)))
+      $fatal(1, "%s: divider_first_edges %g is not a whole number from 1 to 8", path, divider_first_edges);
+    if (!(c1_discharge_s >= 0 && c2_discharge_s >= 0)) $fatal(1, "%s: a discharge time constant is negative", path);
+    if (divider_early_rise_s >= 0 && divider_first_edges < 5)
+      $fatal(1, "%s: a divider that leaves reset high needs 5 to 8 clk edges to its next fdiv edge", path);
 
     // START STATE
     // fdiv rises on the clk edge that takes the count from 3 to 4. Counting back from the first
@@ -153,6 +174,7 @@ package loop_parameters;
       start_phase = 1.0 - first_rise_s * frequency;
       start_count = ((3 - earlier) % 8 + 8) % 8;
     end
+    else start_count = ((4 - $rtoi(divider_first_edges)) % 8 + 8) % 8;
     loaded = 1;
   endfunction
 

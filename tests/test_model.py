@@ -29,9 +29,11 @@ def straight_vco(locked=0.684, kvco=-153e6):
 
 def write(path, vco, **changes):
     values = typical_filter() | changes
+    start = {name: changes[name] for name in ("vco_start_delay", "divider_first_edges", "divider_early_rise", "c1_discharge", "c2_discharge")
+             if name in changes}
     model.write_parameters(path, "test parameters", values["r1"], values["c1"], values["c2"], values["reset_delay"],
                            *vco, *flat_pump(), start_vctrl=changes.get("start_vctrl", 0.0),
-                           first_fdiv_edge=changes.get("first_fdiv_edge", 0.0))
+                           first_fdiv_edge=changes.get("first_fdiv_edge", 0.0), **start)
 
 
 # PARAMETER FILE
@@ -51,6 +53,13 @@ def test_parameter_file_refuses_a_negative_capacitor(tmp_path):
 def test_model_refuses_a_bad_parameter_file(tmp_path, case):
     with pytest.raises(ModelError):
         model.run(tmp_path, CASES / case, 100e-9, 20e-9, 1e-6)
+
+
+@pytest.mark.parametrize("change", [{"divider_first_edges": 0}, {"divider_first_edges": 9}, {"vco_start_delay": -1e-9},
+                                    {"c1_discharge": -1e-9}, {"divider_first_edges": 3, "divider_early_rise": 1e-9}])
+def test_parameter_file_refuses_a_bad_start(tmp_path, change):
+    with pytest.raises(ModelError):
+        write(tmp_path / "bad.params", straight_vco(), **change)
 
 
 def test_model_refuses_a_missing_parameter_file(tmp_path):
@@ -120,3 +129,43 @@ def test_start_state_puts_the_first_fdiv_edge_where_asked(tmp_path):
     # Until the first PFD edge vctrl holds, so clk runs at the table's frequency at 0.52 V
     expected = 64e6 - 153e6 * 0.02
     assert measure.frequency(data["time"], data["clk"], VDD / 2, 0.0, first + 1e-12) == pytest.approx(expected, rel=1e-4)
+
+
+def test_ring_starts_after_its_delay_and_the_divider_from_its_count(tmp_path):
+    # 80 MHz everywhere: first clk edge 60 ns after en, and fdiv on the third clk edge
+    volts = np.linspace(0, VDD, 5)
+    write(tmp_path / "start.params", (volts, np.full(5, 80e6)), vco_start_delay=60e-9, divider_first_edges=3)
+    edges, stop = model.run(tmp_path, tmp_path / "start.params", 100e-9, 20e-9, 1e-6)
+    data = model.signals(edges, stop, VDD, ("clk", "fdiv"))
+    assert measure.crossings(data["time"], data["clk"], VDD / 2)[0] == pytest.approx(160e-9, abs=2e-12)
+    assert measure.crossings(data["time"], data["fdiv"], VDD / 2)[0] == pytest.approx(160e-9 + 2 / 80e6, abs=2e-12)
+
+
+def test_filter_discharges_with_its_time_constant(tmp_path):
+    # Locked at 0.5 V, then en low for 300 ns: vctrl falls as exp(-t / 50 ns), and the loop relocks
+    write(tmp_path / "pulse.params", straight_vco(locked=0.5), c1_discharge=300e-9, c2_discharge=50e-9)
+    edges, stop = model.run(tmp_path, tmp_path / "pulse.params", 100e-9, 20e-9, 35e-6, en_low=(20e-6, 300e-9))
+    times, vctrl = edges["vctrl"]
+    assert np.interp(20e-6, times, vctrl) == pytest.approx(0.5, abs=0.02)
+    falling = np.interp([20.05e-6, 20.1e-6, 20.25e-6], times, vctrl)
+    assert falling[1] / falling[0] == pytest.approx(np.exp(-1), rel=1e-3)
+    assert falling[2] / falling[0] == pytest.approx(np.exp(-4), rel=1e-3)
+    assert vctrl[-1] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_en_low_pulse_outside_the_run_fails(tmp_path):
+    write(tmp_path / "pulse.params", straight_vco())
+    with pytest.raises(ModelError):
+        model.run(tmp_path, tmp_path / "pulse.params", 100e-9, 20e-9, 1e-6, en_low=(0.9e-6, 0.2e-6))
+
+
+def test_divider_out_of_reset_high_gives_an_early_fdiv_edge(tmp_path):
+    # fdiv rises 1.5 ns after en, falls on the first clk edge 60 ns after en and rises on the fifth
+    volts = np.linspace(0, VDD, 5)
+    write(tmp_path / "early.params", (volts, np.full(5, 80e6)), vco_start_delay=60e-9, divider_first_edges=5,
+          divider_early_rise=1.5e-9)
+    edges, stop = model.run(tmp_path, tmp_path / "early.params", 100e-9, 20e-9, 1e-6)
+    data = model.signals(edges, stop, VDD, ("fdiv",))
+    rising = measure.crossings(data["time"], data["fdiv"], VDD / 2)
+    assert rising[:2] == pytest.approx([101.5e-9, 160e-9 + 4 / 80e6], abs=2e-12)
+    assert measure.crossings(data["time"], data["fdiv"], VDD / 2, "fall")[0] == pytest.approx(160e-9, abs=2e-12)
