@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -6,6 +7,8 @@ from . import measure, ngspice, pll, vlock
 from .waveform import WaveformError, read_wrdata
 
 VCO_POINTS = 12  # 0 V to the supply in VDD/11, the vco_tune grid
+VCO_DWELL = 0.11e-6  # a step settles within 0.05% in 30 ns at the fast corner
+VCO_SETTLE = 0.03e-6
 PUMP_STEP = 0.02  # V
 PFD_PERIOD = 125e-9
 PFD_CYCLES = 4
@@ -17,10 +20,90 @@ FILTER_HIGH = 1e9
 
 # VCO
 
-def vco_table(corner, points=VCO_POINTS):
-    """Control voltages and the VCO's frequencies there, loaded as in the loop."""
+@dataclass
+class RingStart:
+    clk_delay: float    # en rising to the first rising clk edge, s
+    fdiv_delay: float   # en rising to the first fdiv edge that a clk edge raised, s
+    edges: int          # rising clk edges up to and including that one
+    early_rise: float   # en rising to an fdiv edge that came before any clk edge, s, or -1 for none
+
+
+def vco_deck(volts, dwell=VCO_DWELL):
+    """VCO with its loop load, control stepped through volts after a first point held twice as long.
+
+    The first point is 0 V, a discharged filter, so the run starts as the loop does from en.
+    """
+    points = [volts[0], *volts]
+    stop = len(points) * dwell
+    return f"""
+vsup vdd 0 {{vdd}}
+vbench vdd_bench 0 {{vdd}}
+vcontrol control 0 pwl({vlock.staircase(points, dwell)})
+xcontrol_source control vctrl 0 rppd w=1u l=3.5u b=0
+ven_source en_source 0 pwl(0 0 10n 0 10.1n {{vdd}})
+xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
+xvco vctrl en clk vdd 0 vco
+{vlock.LOOP_LOADS}
+.tran 20p {stop:.4e} 0 {vlock.MAX_STEP}
+{ngspice.written(["v(clk)", "v(fdiv)", "v(en)"], "model_vco.wrdata")}
+"""
+
+
+def settled_frequency(time, signal, level, start, stop):
+    """Frequency over the whole periods in the window, from two rising edges or more.
+
+    A settled simulated ring has no jitter, so one period reads as well as many.
+    """
+    edges = measure.crossings(time, signal, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} rising edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, "
+                                   "fewer than 2")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def vco_table(corner, points=VCO_POINTS, dwell=VCO_DWELL):
+    """Control voltages, the VCO's frequencies there, loaded as in the loop, and its start from en."""
     volts = np.linspace(0.0, corner.vdd, points)
-    return volts, vlock.frequencies(corner, volts, "model_vco")
+    ngspice.run(corner, "model_vco", vco_deck(volts, dwell))
+    data = read_wrdata(corner.folder / "model_vco.wrdata", ["v(clk)", "v(fdiv)", "v(en)"])
+    level = corner.vdd / 2
+    hertz = np.array([settled_frequency(data["time"], data["v(clk)"], level, (index + 1) * dwell + VCO_SETTLE,
+                                        (index + 2) * dwell) for index in range(points)])
+    start = ring_start(data["time"], data["v(en)"], data["v(clk)"], data["v(fdiv)"], corner.vdd, 2 * dwell)
+    return volts, hertz, start
+
+
+def ring_start(time, en, clk, fdiv, vdd, stop):
+    """Delays from en rising to the first clk edge and the first clocked fdiv edge, and the clk edges up to it.
+
+    Only edges before stop count. The TSPC divider can come out of reset with its output high, which
+    gives an fdiv edge before the ring's first clk edge; its delay from en is kept, and the divider
+    must then be in the high half of its count, so five to eight clk edges raise fdiv again.
+    """
+    level = vdd / 2
+    enable = measure.crossings(time, en, level)
+    if enable.size != 1 or enable[0] >= stop:
+        raise measure.MeasureError(f"en rises {enable.size} times, not once before {stop * 1e9:.0f} ns")
+    enable = enable[0]
+    if np.interp(enable, time, fdiv) >= level:
+        raise measure.MeasureError("fdiv is high already as en rises")
+    clk_edges = measure.crossings(time, clk, level)
+    clk_edges = clk_edges[(clk_edges > enable) & (clk_edges < stop)]
+    fdiv_edges = measure.crossings(time, fdiv, level)
+    fdiv_edges = fdiv_edges[(fdiv_edges > enable) & (fdiv_edges < stop)]
+    if clk_edges.size == 0:
+        raise measure.MeasureError(f"no clk edge within {(stop - enable) * 1e9:.0f} ns of en, so the ring never started")
+    early = fdiv_edges[:1][fdiv_edges[:1] < clk_edges[0]]
+    clocked = fdiv_edges[early.size:]
+    if clocked.size == 0:
+        raise measure.MeasureError(f"no fdiv edge after the ring started within {(stop - enable) * 1e9:.0f} ns of en")
+    edges = int(np.count_nonzero(clk_edges < clocked[0]))
+    lowest = 5 if early.size else 1
+    if not lowest <= edges <= 8:
+        raise measure.MeasureError(f"the first clocked fdiv edge follows {edges} clk edges, not {lowest} to 8")
+    return RingStart(float(clk_edges[0] - enable), float(clocked[0] - enable), edges,
+                     float(early[0] - enable) if early.size else -1.0)
 
 
 def lock_point(volts, hertz, target=pll.TARGET_HZ):
@@ -148,6 +231,53 @@ def reset_delay(corner, control):
 
 # FILTER
 
+DISCHARGE_RUN = 3e-6
+DISCHARGE_FALL = 20e-9
+
+
+def discharge_deck(control):
+    return f"""
+vsup vdd 0 {{vdd}}
+vbench vdd_bench 0 {{vdd}}
+ven_source en_source 0 pwl(0 {{vdd}} {DISCHARGE_FALL:.4e} {{vdd}} {DISCHARGE_FALL + 1e-10:.4e} 0)
+xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
+xfilter vctrl en vdd 0 loop_filter
+.ic v(vctrl)={control:.5f} v(xfilter.zero)={control:.5f}
+.tran 1n {DISCHARGE_RUN:.4e} 0 2n
+{ngspice.written(["v(en)", "v(vctrl)", "v(xfilter.zero)"], "model_discharge.wrdata")}
+"""
+
+
+def decay_time(time, signal, start):
+    """Time from start for signal to fall to 1/e of its value there, which must be positive."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not time[0] <= start < time[-1]:
+        raise measure.MeasureError(f"{start:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    initial = float(np.interp(start, time, signal))
+    if not initial > 0:
+        raise measure.MeasureError(f"the node starts at {initial:.4g} V, so it has nothing to discharge")
+    later = time >= start
+    falls = measure.crossings(time[later], signal[later], initial / math.e, "fall")
+    if falls.size == 0:
+        raise measure.MeasureError(f"the node never falls from {initial:.4g} V to 1/e of it")
+    return float(falls[0] - start)
+
+
+def discharge_times(corner, control):
+    """Time constants (s) of C1's node and vctrl as the switches clear them from control at en low."""
+    ngspice.run(corner, "model_discharge", discharge_deck(control), defined_start=True)
+    data = read_wrdata(corner.folder / "model_discharge.wrdata", ["v(en)", "v(vctrl)", "v(xfilter.zero)"])
+    falls = measure.crossings(data["time"], data["v(en)"], corner.vdd / 2, "fall")
+    if falls.size != 1:
+        raise measure.MeasureError(f"en falls {falls.size} times, not once")
+    for name in ("v(vctrl)", "v(xfilter.zero)"):
+        held = float(np.interp(falls[0], data["time"], data[name]))
+        if abs(held - control) > 0.01:
+            raise measure.MeasureError(f"{name} reads {held:.4f} V as en falls, not its start of {control:.4f} V")
+    return (decay_time(data["time"], data["v(xfilter.zero)"], falls[0]),
+            decay_time(data["time"], data["v(vctrl)"], falls[0]))
+
+
 def filter_deck(control):
     return f"""
 vsup vdd 0 {{vdd}}
@@ -205,3 +335,61 @@ def filter_values(corner, control):
         raise measure.MeasureError(f"C1 + C2 reads {total * 1e12:.2f} pF at {FILTER_LOW:.0f} Hz but "
                                    f"{(c1 + c2) * 1e12:.2f} pF from the branch, so the filter is not R1, C1 and C2")
     return r1, c1, c2
+
+
+# EVERY BLOCK RUN OF THE MODEL
+
+@dataclass
+class LoopBlocks:
+    vco_volts: np.ndarray
+    vco_hertz: np.ndarray
+    start: RingStart
+    locked: float           # V_lock, V
+    kvco: float             # Hz/V at V_lock
+    pump_volts: np.ndarray
+    source: np.ndarray
+    sink: np.ndarray
+    up_width: float
+    down_width: float
+    r1: float
+    c1: float
+    c2: float
+    c1_discharge: float
+    c2_discharge: float
+
+    @property
+    def source_lock(self):
+        return float(np.interp(self.locked, self.pump_volts, self.source))
+
+    @property
+    def sink_lock(self):
+        return float(np.interp(self.locked, self.pump_volts, self.sink))
+
+    @property
+    def icp(self):
+        return (self.source_lock + self.sink_lock) / 2
+
+    @property
+    def ring_delay(self):
+        """The model ring's start delay: its first fdiv edge then lands on the transistors' own.
+
+        The model's ring runs at the table's f(0) from its first edge, while the transistor ring
+        starts slower as its bias settles, so the delay is taken back from the first fdiv edge.
+        """
+        delay = self.start.fdiv_delay - (self.start.edges - 1) / self.vco_hertz[0]
+        if not delay >= 0:
+            raise measure.MeasureError(f"the first fdiv edge at {self.start.fdiv_delay * 1e9:.2f} ns comes before "
+                                       f"{self.start.edges} clk periods at f(0)")
+        return float(delay)
+
+
+def loop_blocks(corner):
+    """Every block run that the loop model takes its parameters from, at the corner."""
+    vco_volts, vco_hertz, start = vco_table(corner)
+    locked, kvco = lock_point(vco_volts, vco_hertz)
+    pump_volts, source, sink = pump_currents(corner)
+    up_width, down_width = reset_delay(corner, locked)
+    r1, c1, c2 = filter_values(corner, locked)
+    c1_discharge, c2_discharge = discharge_times(corner, locked)
+    return LoopBlocks(vco_volts, vco_hertz, start, locked, kvco, pump_volts, source, sink, up_width, down_width,
+                      r1, c1, c2, c1_discharge, c2_discharge)

@@ -1,4 +1,6 @@
+import argparse
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -80,3 +82,62 @@ def _lock_edge(time, lock, vdd, start, edge):
         raise measure.MeasureError(f"lock sits at {settled:.3f} V, {UNKNOWN_CHECK * 1e9:.0f} ns after it crosses {level:.3f} V "
                                    f"at {edges[0] * 1e6:.4f} us, so the detector's output is unknown")
     return float(edges[0])
+
+
+def slew_end(windows, frequency, target=TARGET_HZ, band=0.02, average=8):
+    """Where slewing gives way to settling: the first window whose mean over average windows is within band.
+
+    The mean runs over the windows centred on each one (1 us at the default), so neither a single
+    window that dips into the band during the slew nor a ringing peak after it moves the result.
+    """
+    windows, frequency = np.asarray(windows, float), np.asarray(frequency, float)
+    if windows.size != frequency.size or windows.size < average or not np.all(np.isfinite(frequency)):
+        raise measure.MeasureError(f"one frequency for each window, {average} or more, all numbers")
+    mean = np.convolve(frequency, np.ones(average) / average, mode="valid")
+    inside = np.flatnonzero(np.abs(mean / target - 1) <= band)
+    if inside.size == 0:
+        raise measure.MeasureError(f"the frequency averaged over {average} windows never comes within {band:.1%} "
+                                   f"of {target / 1e6:.3f} MHz")
+    return float(windows[inside[0] + average // 2])
+
+
+def read_table(path):
+    """Window starts (s) and frequencies (Hz) of a table that write_table wrote."""
+    lines = Path(path).read_text().splitlines() if Path(path).is_file() else []
+    if not lines or lines[0] != "window_start_us,frequency_mhz":
+        raise measure.MeasureError(f"{path}: not a frequency table")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            start, value = (float(word) for word in line.split(","))
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{number}: not two numbers in {line[:60]!r}") from None
+        rows.append((start * 1e-6, value * 1e6))
+    if len(rows) < 2:
+        raise measure.MeasureError(f"{path}: {len(rows)} windows, too few")
+    windows, frequency = np.array(rows).T
+    if np.any(np.diff(windows) <= 0) or not np.all(np.isfinite(frequency)):
+        raise measure.MeasureError(f"{path}: window starts must rise and every frequency must be a number")
+    return windows, frequency
+
+
+def lock_split(windows, frequency, enabled):
+    """Slewing end and lock time from en, in s."""
+    settled = measure.settle_time(windows, frequency, TARGET_HZ, TOLERANCE)
+    return slew_end(windows, frequency) - enabled, settled - enabled
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Split a lock run's frequency table into slewing and settling.")
+    parser.add_argument("table", help="frequency.csv of a lock or model run")
+    parser.add_argument("--enable-us", type=float, required=True, help="time at which en rose in that run")
+    options = parser.parse_args(arguments)
+    windows, frequency = read_table(options.table)
+    slewed, settled = lock_split(windows, frequency, options.enable_us * 1e-6)
+    print(f"slewing_end_us = {slewed * 1e6:.4f}")
+    print(f"settling_us = {(settled - slewed) * 1e6:.4f}")
+    print(f"lock_time_us = {settled * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()

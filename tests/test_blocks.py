@@ -81,3 +81,117 @@ def test_pump_sweep_with_sign_swapped_fails():
     # A sink measured the wrong way round reads its full current negative
     with pytest.raises(MeasureError):
         blocks.without_leakage([15e-6, 15e-6], [-15e-6, -15e-6])
+
+
+# RING START
+
+def square(time, first, period, vdd=1.2):
+    """A square wave that starts with a rising edge at first, low before it, with 10 ps ramps."""
+    phase = (time - first) / period
+    level = np.where((phase >= 0) & (phase % 1 < 0.5), vdd, 0.0)
+    return level
+
+
+def start_run(first_clk=70e-9, period=5e-9, fdiv_after=5, stop=300e-9, early=None):
+    time = np.arange(0, stop, 10e-12)
+    en = np.where(time >= 10e-9, 1.2, 0.0)
+    clk = square(time, first_clk, period)
+    fdiv_first = first_clk + (fdiv_after - 1) * period + 0.2e-9
+    fdiv = square(time, fdiv_first, 8 * period)
+    if early is not None:
+        # out of reset high until the first clk edge
+        fdiv = np.where((time >= early) & (time < first_clk + 0.2e-9), 1.2, fdiv)
+    return time, en, clk, fdiv
+
+
+def test_ring_start_from_known_edges():
+    start = blocks.ring_start(*start_run(), 1.2, 280e-9)
+    assert start.clk_delay == pytest.approx(60e-9, abs=20e-12)
+    assert start.fdiv_delay == pytest.approx(80.2e-9, abs=20e-12)
+    assert start.edges == 5
+    assert start.early_rise == -1.0
+
+
+def test_ring_start_keeps_an_fdiv_edge_out_of_reset():
+    start = blocks.ring_start(*start_run(early=11.5e-9), 1.2, 280e-9)
+    assert start.early_rise == pytest.approx(1.5e-9, abs=20e-12)
+    assert start.fdiv_delay == pytest.approx(80.2e-9, abs=20e-12)
+    assert start.edges == 5
+
+
+def test_ring_start_out_of_reset_high_in_the_low_half_fails():
+    # High out of reset, then raised again after only three clk edges, is no count of a divide by 8
+    with pytest.raises(MeasureError):
+        blocks.ring_start(*start_run(fdiv_after=3, early=11.5e-9), 1.2, 280e-9)
+
+
+def test_ring_start_counts_a_divider_that_starts_late():
+    assert blocks.ring_start(*start_run(fdiv_after=8), 1.2, 280e-9).edges == 8
+
+
+def test_ring_start_without_fdiv_fails():
+    time, en, clk, _ = start_run()
+    with pytest.raises(MeasureError):
+        blocks.ring_start(time, en, clk, np.zeros_like(time), 1.2, 280e-9)
+
+
+def test_ring_start_with_too_many_clk_edges_fails():
+    # Nine clk edges before the first fdiv edge is no divide by 8
+    with pytest.raises(MeasureError):
+        blocks.ring_start(*start_run(fdiv_after=10), 1.2, 280e-9)
+
+
+def test_ring_start_with_en_twice_fails():
+    time, en, clk, fdiv = start_run()
+    en = np.where((time >= 10e-9) & ((time < 20e-9) | (time >= 30e-9)), 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        blocks.ring_start(time, en, clk, fdiv, 1.2, 280e-9)
+
+
+def blockset(fdiv_delay, edges, f0):
+    volts = np.linspace(0, 1.2, 12)
+    return blocks.LoopBlocks(volts, np.linspace(f0, 40e6, 12), blocks.RingStart(50e-9, fdiv_delay, edges, -1.0), 0.68, -150e6,
+                             volts, np.full(12, 15e-6), np.full(12, 15e-6), 0.4e-9, 0.4e-9, 7.7e3, 116e-12, 11.6e-12,
+                             300e-9, 40e-9)
+
+
+def test_model_ring_delay_lands_the_first_fdiv_edge():
+    # Four periods at 200 MHz before the fifth clk edge raises fdiv at 80 ns
+    assert blockset(80e-9, 5, 200e6).ring_delay == pytest.approx(60e-9, rel=1e-9)
+
+
+def test_model_ring_delay_before_en_fails():
+    with pytest.raises(MeasureError):
+        blockset(10e-9, 5, 200e6).ring_delay
+
+
+def test_settled_frequency_from_two_edges():
+    time = np.arange(0, 200e-9, 5e-12)
+    clk = square(time, 3e-9, 37.6e-9)
+    assert blocks.settled_frequency(time, clk, 0.6, 30e-9, 110e-9) == pytest.approx(1 / 37.6e-9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        blocks.settled_frequency(time, clk, 0.6, 45e-9, 70e-9)
+
+
+# DISCHARGE
+
+def test_decay_time_of_a_known_exponential():
+    time = np.linspace(0, 3e-6, 3001)
+    for tau in (0.3e-6, 0.6e-6):
+        signal = np.where(time < 20e-9, 0.68, 0.68 * np.exp(-(time - 20e-9) / tau))
+        assert blocks.decay_time(time, signal, 20e-9) == pytest.approx(tau, rel=2e-3)
+
+
+def test_decay_that_never_reaches_one_over_e_fails():
+    time = np.linspace(0, 3e-6, 3001)
+    signal = 0.68 * (0.5 + 0.5 * np.exp(-time / 0.3e-6))
+    with pytest.raises(MeasureError):
+        blocks.decay_time(time, signal, 0.0)
+
+
+def test_decay_from_zero_or_outside_the_run_fails():
+    time = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(MeasureError):
+        blocks.decay_time(time, np.zeros_like(time), 0.0)
+    with pytest.raises(MeasureError):
+        blocks.decay_time(time, np.exp(-time / 0.3e-6), 4e-6)

@@ -101,3 +101,59 @@ def test_unknown_lock_at_mid_supply_fails():
         pll.lock_rise(time, lock * 0.5000001, 1.2, 0.1e-6)
     with pytest.raises(MeasureError, match="unknown"):
         pll.lock_fall(time, 1.2 - 0.5000001 * lock, 1.2, 0.1e-6)
+
+
+# SLEWING END
+
+def ramp(dip=False, ringing=False):
+    # 224 MHz falling 4 MHz a window to 64 MHz at window 40, then flat
+    frequency = np.concatenate([224e6 - 4e6 * np.arange(41), np.full(39, 64e6)])
+    if dip:
+        frequency[20] = 64e6
+    if ringing:
+        frequency[48:51] = [64.5e6, 62.0e6, 63.2e6]
+    return np.arange(80) * 125e-9, frequency
+
+
+def test_slew_end_of_a_known_ramp():
+    # The mean of windows 39 to 46 is 64.5 MHz, the first within 2%, and it is centred on window 43
+    windows, frequency = ramp()
+    assert pll.slew_end(windows, frequency) == pytest.approx(windows[43])
+
+
+def test_slew_end_ignores_a_dip_during_the_slew_and_ringing_after_it():
+    windows, frequency = ramp(dip=True, ringing=True)
+    assert pll.slew_end(windows, frequency) == pytest.approx(windows[43])
+
+
+def test_slew_end_that_never_enters_the_band_fails():
+    with pytest.raises(MeasureError):
+        pll.slew_end(np.arange(20) * 125e-9, np.full(20, 80e6))
+    with pytest.raises(MeasureError):
+        pll.slew_end(np.arange(5) * 125e-9, np.full(5, 64e6))
+    windows, frequency = ramp()
+    frequency[10] = np.nan
+    with pytest.raises(MeasureError):
+        pll.slew_end(windows, frequency)
+
+
+def test_frequency_table_reads_back_and_splits(tmp_path):
+    windows = 0.145e-6 + np.arange(80) * 125e-9
+    frequency = np.concatenate([np.linspace(200e6, 66e6, 40), [64.5e6, 63.0e6, 64.2e6], np.full(37, 64e6)])
+    pll.write_table(tmp_path / "frequency.csv", pll.Settling(windows, frequency, 0.0))
+    read_windows, read_frequency = pll.read_table(tmp_path / "frequency.csv")
+    assert read_frequency == pytest.approx(frequency, rel=1e-6)
+    slewed, settled = pll.lock_split(read_windows, read_frequency, 0.1e-6)
+    assert slewed == pytest.approx(pll.slew_end(windows, frequency) - 0.1e-6, abs=1e-11)
+    # 63.0 MHz is 1.6% low, so the loop settles at the window after it
+    assert settled == pytest.approx(windows[42] - 0.1e-6, abs=1e-11)
+
+
+@pytest.mark.parametrize("text", ["", "window_start_us,frequency_mhz\n0.1,64\n",
+                                  "window_start_us,frequency_mhz\n0.1,64\n0.2,x\n0.3,64\n",
+                                  "window_start_us,frequency_mhz\n0.2,64\n0.1,64\n0.3,64\n",
+                                  "start,frequency\n0.1,64\n0.2,64\n"])
+def test_bad_frequency_table_fails(tmp_path, text):
+    (tmp_path / "frequency.csv").write_text(text)
+    with pytest.raises(MeasureError):
+        pll.read_table(tmp_path / "frequency.csv")
