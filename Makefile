@@ -4,7 +4,7 @@ SIM := signoff sim signoff/angleclock.toml
 RECORD := signoff sim records/angleclock.toml
 JOBS ?= 2
 
-.PHONY: test pytest signoff lock lock-en-pulse vco-pushing offset-budget pump-sweep vco-mismatch relock-start crossings tables sizing clean
+.PHONY: test pytest signoff lock lock-en-pulse model-en-pulse lock-detect-mutants vco-pushing offset-budget pump-sweep vco-mismatch relock-start crossings tables sizing clean
 
 # The lock detector RTL, run by the transistor lock bench through d_cosim. Icarus defaults to a
 # 1 s timescale, which rounds every SPICE event to time zero, so 1 ns/1 ps is given here.
@@ -39,6 +39,15 @@ lock: $(DEPENDENCIES) layout $(LOCK_DETECT_VVP)
 # Lock with a 1 us en-low pulse at 20 us at typical: lock must clear and return, outside CI
 lock-en-pulse: $(DEPENDENCIES) layout $(LOCK_DETECT_VVP)
 	$(RECORD) lock_en_pulse --corner typical --out build/lock_en_pulse
+
+# The loop model with a 1 us and a 200 ns en-low pulse at 20 us at typical, outside CI
+model-en-pulse: $(DEPENDENCIES) layout
+	$(RECORD) model_en_pulse --corner typical --out build/model_en_pulse
+
+# The lock detector bench on copies of the tree with each detector mutant of tests/cases applied,
+# outside CI; every mutant must fail the bench
+lock-detect-mutants: $(DEPENDENCIES) layout
+	$(PYTHON) bench/lock_detect_mutants.py
 
 # The VCO's supply pushing at its lock voltage at each corner, outside CI
 vco-pushing: $(DEPENDENCIES) layout
