@@ -10,6 +10,7 @@ PATCHES = sorted((ROOT / "tests" / "cases").glob("lock_detect_mutant_*.patch"))
 LAYOUT = Path("build/gds/vco.gds")
 CASE = re.compile(r"^case (\w+): (pass|FAIL), (.*)$", re.M)
 FAILURES = re.compile(r"^failures = (\d+)$", re.M)
+RUN_LOG = "build/sim_lock_detect/spec/lock_detect/typical/command.log"
 
 
 def copy_tree(target):
@@ -38,10 +39,18 @@ def run_mutant(patch):
                           "--out", "build/sim_lock_detect"], cwd=tree, capture_output=True, text=True,
                          env={**os.environ, "PYTHONPATH": str(tree)})
     (tree / "build" / "mutant.log").write_text(run.stdout + run.stderr)
-    counts = FAILURES.findall(run.stdout)
+
+    # signoff prints the figures only, so the cases are read from the bench's own output
+    output = tree / RUN_LOG
+    if not output.is_file():
+        return name, None, f"no {RUN_LOG}; see {tree / 'build' / 'mutant.log'}"
+    text = output.read_text()
+    counts = FAILURES.findall(text)
     if len(counts) != 1:
-        return name, None, f"the bench printed {len(counts)} failure counts; see {tree / 'build' / 'mutant.log'}"
-    failed = [(case, detail) for case, verdict, detail in CASE.findall(run.stdout) if verdict == "FAIL"]
+        return name, None, f"the bench printed {len(counts)} failure counts; see {output}"
+    failed = [(case, detail) for case, verdict, detail in CASE.findall(text) if verdict == "FAIL"]
+    if len(failed) != int(counts[0]):
+        return name, None, f"failures = {counts[0]} but {len(failed)} failed cases; see {output}"
     return name, int(counts[0]), failed
 
 
