@@ -8,47 +8,61 @@ Lock time from enable
 
 A discharged filter starts the VCO at its fastest, so lock from enable has three parts:
 
-- start-up, from en to a full-swing clock, which ``vco_start`` measures;
+- start-up, from en to the ring's first clk edge and the divider's first clocked fdiv edge, which the model's block runs measure;
 - slewing, in which fdiv runs fast, the PFD's down output wins most of each reference period, and the pump's charge side drives vctrl up to the lock voltage at a mean duty d, so it takes about V_lock (C1 + C2) / (d Icp);
-- linear settling, from the first reference window within 0.5% of 64 MHz to the last time the frequency leaves that band.
+- settling, in which the loop rings about 64 MHz, undershooting by up to 9% at typical, until the frequency stays within 0.5%.
 
-The split below is read from the frequency table that each lock run writes (``frequency.csv``, clk averaged over each reference period): slewing ends at the start of the first window within 0.5% of 64 MHz, and the lock time is the start of the window from which every window stays within it. Start-up is included in the slewing share, and is shown beside it from ``vco_start``. The transistor runs are run L of the datasheet (``signoff sim signoff/angleclock.toml lock --corner CORNER -j 1`` on the working tree of commit f758906 with the lock detector added), and the model runs are run M (``signoff sim signoff/angleclock.toml model --corner CORNER -j 1``). Times are from en. The estimate takes d = 0.65 and the model bench's C1 + C2 and source current at V_lock.
+The split is read from the frequency table of a lock run (clk averaged over each reference period). Slewing ends at the first window whose frequency, averaged over the eight windows centred on it (1 us), is within 2% of 64 MHz (``angleclock.pll.slew_end``). The average keeps a single window that dips into the band during the slew, or a ringing peak after it, from moving the result, and the wider band is entered on the steep approach. The lock time is the specification's, the start of the window from which every window stays within 0.5%, and settling is the rest. The earlier split ended slewing at the first window within 0.5%, which fell inside the undershoot's recovery and so moved with the same ringing peaks as the lock time. The model bench prints the slewing end of each of its 16 reference phases. For a transistor lock run,
+
+.. code-block:: sh
+
+   python3 -m angleclock.pll RUN_FOLDER/frequency.csv --enable-us 0.1
+
+prints the same split, with en taken at 100 ns as in the lock deck (its buffer adds well under a nanosecond).
+
+The model figures are the ranges over the 16 phases of the runs in record *Loop model* (``signoff sim signoff/angleclock.toml model --corner CORNER``, working tree of branch model at commit c02f6f8). The transistor lock times are those of the signed-off lock runs (README, section Results). Times are from en. The estimate takes d = 0.65 and the model bench's C1 + C2 and source current at V_lock.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - V_lock (V)
-     - Start-up, vco_start (ns)
+     - First clocked fdiv edge (ns)
      - Slewing estimate (us)
-     - Slewing, transistors / model (us)
-     - Linear settling, transistors / model (us)
-     - Lock time, transistors / model (us)
+     - Slewing end, model (us)
+     - Settling, model (us)
+     - Lock time, model (us)
+     - Lock time, transistors (us)
    * - typical
-     - 0.680
-     - 65.6
-     - 8.83
-     - 9.05 / 9.17
-     - 1.13 / 1.25
-     - 10.17 / 10.42
+     - 0.684
+     - 29.7
+     - 8.82
+     - 6.62 to 7.32
+     - 2.25 to 3.50
+     - 9.40 to 10.43
+     - 10.1699
    * - slow
-     - 0.354
-     - 100.1
+     - 0.355
+     - 47.6
      - 7.40
-     - 8.92 / 6.55
-     - 1.50 / 2.75
-     - 10.42 / 9.30
+     - 6.08 to 6.76
+     - 2.63 to 4.00
+     - 8.70 to 10.46
+     - 10.4198
    * - fast
-     - 0.911
-     - 59.2
+     - 0.918
+     - 21.1
      - 7.78
-     - 7.80 / 7.80
-     - 1.00 / 0.00
-     - 8.80 / 7.80
+     - 5.86 to 6.15
+     - 1.75 at every phase
+     - 7.61 to 7.90
+     - 8.7949
 
-Slewing takes 80 to 90% of the lock time on transistors at every corner, and the filter's capacitance over the pump's charge current sets it, so the lock time follows V_lock. Start-up is under 1%. Only a pre-charge of the filter would shorten lock much further (a later mode). The slow corner's low lock voltage is offset by its low pump current, so it slews as long as typical.
+The signed-off lock runs' frequency tables were not kept, so the transistor split with this measure has not been made at any corner.
 
-The model slews 2.4 us faster than the transistors at the slow corner and then settles 1.25 us longer, and at the fast corner it slews in the same time but stays inside the band from its first window, where the transistors leave it once more. We have not found the cause of either. At the slow corner vctrl spends most of its slew under 0.25 V, below the range in which the dummy follower holds the pump's idle node at the output (note *Pump charge injection at switch edges*), so charge sharing at each switch edge, which the model does not have, may slow the transistors' slew. No row compares the two lock times, and the model's relock, which starts at the lock point, agrees with the transistors within 6.4% at every corner (record *Loop model*).
+Slewing takes 60 to 80% of the model's lock time at every corner, and the filter's capacitance over the pump's charge current sets it, so the lock time follows V_lock. Start-up is under 1%. Only a pre-charge of the filter would shorten lock much further (a later mode). The slow corner's low lock voltage is offset by its low pump current, so it slews about as long as typical.
+
+The reference phase moves the slewing end by 0.7 us at typical and slow and 0.3 us at fast. That spread is the slew's own: a straight line fitted to the windows between 80 and 160 MHz at typical, or the first window at or below 64 MHz, spread as widely over the phases. We have not traced its cause. The tables show a ragged slew, with the frequency of one window differing by up to 9 MHz from the next above 70 MHz, in a pattern that differs from phase to phase. Settling spreads by a further 1.25 us at typical and 1.4 us at slow, from the last ringing peak that crosses the 0.5% band or misses it. At the fast corner, where the damping is 0.77, no peak reaches the band edge and settling is 1.75 us at every phase.
 
 Static phase offset
 -------------------

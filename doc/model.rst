@@ -20,13 +20,13 @@ Blocks
      - Current into the filter is the source current while dn is high less the sink current while up is high, each read from the measured table at the present vctrl. The polarity is the circuit's own (up drives the sink).
    * - ``loop_filter.sv``
      - Loop filter
-     - Exact update for a constant current between events. Total charge rises linearly, and the voltage across R1 relaxes to I R1 C1 / (C1 + C2) with tau = R1 C1 C2 / (C1 + C2). Both capacitors are cleared when en falls.
+     - Exact update for a constant current between events. Total charge rises linearly, and the voltage across R1 relaxes to I R1 C1 / (C1 + C2) with tau = R1 C1 C2 / (C1 + C2). While en is low, C1's node and vctrl each decay with their own measured time constant. vctrl is published to the VCO every 1 ns.
    * - ``vco.sv``
      - VCO
-     - A phase accumulator over the measured f(vctrl) table, stepped every 0.1 ns. Each edge is placed at its exact crossing inside the step. Frequency falls as vctrl rises.
+     - A phase accumulator over the measured f(vctrl) table, stepped every 1 ns. Each edge is placed at its exact crossing inside the step. Frequency falls as vctrl rises. From en the ring is held for its start delay and then starts with a rising edge.
    * - ``divider.sv``
      - Divide by 8
-     - fdiv rises as the count of clk edges goes from 3 to 4.
+     - fdiv rises as the count of clk edges goes from 3 to 4. At en the count takes its measured start value, and fdiv rises out of reset at the measured delay when the circuit's divider does so.
    * - ``loop_parameters.sv``
      - Parameters
      - Reads the file named by ``+model_params=PATH`` at time zero and stops with ``$fatal`` on a missing, unknown, repeated or garbled entry.
@@ -34,16 +34,20 @@ Blocks
      - Top
      - ``pll_loop (en, ref_clk, clk, fdiv)``, the blocks wired as in the circuit.
 
-The parameter file holds R1, C1, C2, the reset delay, the VCO table and the pump table, and a start state. With ``first_fdiv_edge_s`` at zero the loop starts from a discharged filter at enable. Otherwise both filter nodes start at ``start_vctrl_v``, and the VCO phase and divider count are set so that fdiv first rises at that time, which is the relock bench's start.
+The parameter file holds R1, C1, C2, the reset delay, the VCO table and the pump table, and a start state. With ``first_fdiv_edge_s`` at zero the loop starts from a discharged filter at every rise of en, with the measured start of the ring and divider (``vco_start_delay_s``, ``divider_first_edges``, ``divider_early_rise_s``), and discharges at en low (``c1_discharge_s``, ``c2_discharge_s``). Otherwise both filter nodes start at ``start_vctrl_v``, and the VCO phase and divider count are set so that fdiv first rises at that time, which is the relock bench's start.
 
-``model/typical.params`` is a copy of the file that the model bench wrote at the typical corner, for benches that need the model without block runs. Its first line names the command that made it.
+No parameter file is committed. The model bench, the ``lock_detect`` bench, the relock bench and the ``model_en_pulse`` record each make their block runs in the same run and write their own file.
+
+The model was stepped every 0.1 ns at first. It is now stepped every 1 ns, which cut one Icarus run at typical from 14.8 s to about 1.1 s (note *Model bench over its CPU budget*). The filter is continuous at vctrl, because C2 sits across it, so the coarser step acts as a loop delay of under 1.5 ns (0.2 deg at the 355 kHz crossover). Over six reference phases at typical, the lock times were the same to four decimals with either step, and the frequency averaged over any reference period differed by at most 0.034 MHz.
 
 Block runs
 ----------
 
 Every bench that uses the model makes its own block runs through ``angleclock/blocks.py``, at its own corner:
 
-- VCO: twelve control steps from 0 V to the supply (VDD/11 apart, the ``vco_tune`` grid), 0.4 us each, with the divider and the clk pin's load, as in the lock-voltage search. V_lock lies on the straight line between the two points that bracket 64 MHz, and Kvco is that segment's slope, which is what the model's VCO uses.
+- VCO: twelve control steps from 0 V to the supply (VDD/11 apart, the ``vco_tune`` grid), 0.11 us each, with the divider and the clk pin's load, as in the lock-voltage search. The frequency of each step is read from 30 ns after it to its end, and the first step (0 V) is held for two steps. V_lock lies on the straight line between the two points that bracket 64 MHz, and Kvco is that segment's slope, which is what the model's VCO uses.
+- Ring and divider start: the same run, whose en rises through a kit buffer with vctrl at 0 V. It gives the delay from en to the first clk edge, to the first fdiv edge that a clk edge raised, and the count of clk edges up to that one. The TSPC divider leaves reset with its output high at every corner, which gives an fdiv edge about 2 ns after en, before any clk edge, and that delay is kept too (note *Divider's fdiv edge out of reset*). The model's ring runs at the table's f(0) from its first edge, while the circuit's first periods are slower as its bias settles, so the model's start delay is the first clocked fdiv edge less that many periods at f(0). The model's first clocked fdiv edge then lands on the circuit's own.
+- Discharge: ``loop_filter`` with both capacitors set to V_lock by ``.ic`` and en falling through a kit buffer. Each node's time constant is the time in which it falls to 1/e of its start.
 - Pump: a DC sweep of the source and sink currents from 0 V to the supply in 20 mV steps (the deck of ``pump_sweep``). A backward leakage at a rail (11 nA at the fast corner) is taken as zero, and more than 2% of the pump current backwards fails the bench.
 - PFD: ref and fb driven together through kit buffers for four periods, the pump as its load and vctrl held at V_lock. The reset delay is the mean width of up and dn over the last three cycles.
 - Filter: an AC run of ``loop_filter`` with vctrl biased at V_lock. C2 is read from the admittance at 1 GHz and the R1-C1 branch at 316 kHz, and the C1 + C2 that this gives must match the reading at 1 kHz within 2%.
@@ -58,45 +62,131 @@ Linearized loop
 Runs
 ----
 
-Every figure below ran on a copy of the working tree of commit f758906 with the model, its bench and the relock change added, so every bench simulated the extracted drawn VCO and the schematic netlists of the other blocks. Each run used one ngspice process:
+The model bench's figures below ran on the working tree of branch model, at commit c02f6f8 for typical and fast, and for slow on the working tree whose model, bench and block-run code was then committed unchanged as 769c1e5. Every bench simulated the extracted drawn VCO and the schematic netlists of the other blocks:
 
 .. code-block:: sh
 
-   signoff sim signoff/angleclock.toml model --corner CORNER -j 1 --out build/m_CORNER
-   signoff sim signoff/angleclock.toml relock --corner CORNER -j 1 --out build/r_CORNER
+   signoff sim signoff/angleclock.toml model --corner CORNER --out build/sim_model_CORNER
 
-with CORNER each of typical, slow and fast. The model bench took 4.8, 3.8 and 6.1 CPU minutes at typical, slow and fast, of which the Icarus run took about 4 seconds. The relock bench took 10.1, 10.3 and 11.0 CPU minutes, of which the model's block runs and its extra VCO point took about half a minute.
+with CORNER each of typical, slow and fast, one at a time beside at most one other simulation of ours and those of three other workers on 8 cores. The CPU time is ``/usr/bin/time``'s user and system time of the whole command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU (min)
+     - Block runs (s)
+     - 16 Icarus runs (s)
+   * - typical
+     - 3.40
+     - 181.7
+     - 17.6
+   * - slow
+     - 2.52
+     - 133.0
+     - 13.4
+   * - fast
+     - 4.90
+     - 256.3
+     - 31.4
+
+The VCO table takes most of the block runs (about 174 s of 182 at typical, 120 of 133 at slow and 238 of 256 at fast, read from its files' times). The fast corner sits within 2% of the 5-minute budget, so a busier machine can take it over. Before the changes of note *Model bench over its CPU budget*, the block runs alone took 11.1 CPU minutes at the fast corner on the same machine.
 
 Lock from enable
 ----------------
 
-The model's lock time against V_lock (*Design review of the plan*, R6), beside the transistor lock bench of the clean-clone CI of commit 3bb3efd:
+The lock-time row is the worst of 16 runs from en, whose first ref edge moves in steps of 7.8125 ns over one reference period (*Design review*, case E2). en rises at 100 ns. Phase 0 starts ref at 20 ns, as the transistor lock bench does, so its first edge after en comes 45 ns after en. The bench prints each phase's lock time and slewing end on a line starting with ``#``. The table compares the model's range with the transistor lock bench at each corner, taken from the signed-off run (the clean-clone ``.ci/run`` of commit 4e15fd3, README section Results, run L of the datasheet), which ran with the same phase as the model's phase 0.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model V_lock (V)
-     - Model lock time (us)
-     - Transistor V_lock (V)
-     - Transistor lock time (us)
+     - Model, 16 phases (us)
+     - Model, phase 0 (us)
+     - Transistors (us)
+     - Transistors in the model's range
    * - typical
      - 0.684
-     - 10.42
-     - 0.680
-     - 10.17
+     - 9.404 to 10.428
+     - 10.170
+     - 10.1699
+     - yes
    * - slow
      - 0.355
-     - 9.30
-     - 0.354
-     - 10.42
+     - 8.701 to 10.459
+     - 8.920
+     - 10.4198
+     - yes
    * - fast
      - 0.918
-     - 7.80
-     - 0.911
-     - 8.80
+     - 7.608 to 7.897
+     - 7.670
+     - 8.7949
+     - no, 0.90 us above its top
 
-The model meets the specification's 25 us lock row and the 12 us stretch row at every corner. It reads 2.5% long at typical but 11% short at the slow and fast corners. We have not found the cause, and the model's lock time is not held against the transistors by any row.
+The model meets the specification's 25 us lock row and the 12 us stretch row at every corner, with 10.46 us at worst (slow). The spread at typical and slow is that of the read-out, the last exit from a ±0.5% band on 125 ns windows, which the last ringing peak crosses or misses according to the phase. At the slow corner the 16 lock times fall in two groups, 8.70 to 9.39 us and 10.12 to 10.46 us. The transistor runs are one sample each of such a spread. At typical the model's phase 0 settles in the same reference window as the transistors, at slow in the other group.
+
+At the fast corner the model locks 0.9 us earlier than the transistors at every phase. The lock runs' frequency tables were not kept, so where the difference arises (slewing or settling) is not known yet. The error budget shows how to split a lock run once they are (record *Error budget*).
+
+Start from en
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns from en)
+     - typical
+     - slow
+     - fast
+   * - Circuit: first clk edge
+     - 7.60
+     - 11.06
+     - 5.86
+   * - Circuit: fdiv edge out of reset
+     - 2.20
+     - 4.10
+     - 1.42
+   * - Circuit: first clocked fdiv edge, on clk edge 5
+     - 29.67
+     - 47.60
+     - 21.09
+   * - Model: ring start delay
+     - 9.52
+     - 14.03
+     - 7.15
+
+The ring makes its first edge within 12 ns of en at every corner. The ``vco_start`` row's 59 to 100 ns runs to the first period that is full-swing and within 10% of the settled one, not to the first edge. Each start delay is a few nanoseconds against the 7.8 ns phase steps, so the reference phase moves the lock time far more than the start does.
+
+En-low pulse
+------------
+
+In the circuit, the filter's switches clear C1 with a time constant of 264 ns at typical (222 ns fast, 316 ns slow, from the discharge block run), so an en-low pulse shorter than about 1 us restarts the loop from a partly charged filter (*Design review*, case E13). The model now discharges each node with its measured time constant instead of clearing both at en low.
+
+The ``model_en_pulse`` record (``make model-en-pulse``, that is ``signoff sim records/angleclock.toml model_en_pulse --corner typical --out build/model_en_pulse``) makes the block runs at the corner and runs the model from en at 100 ns, with its first ref edge at 20 ns as in the transistor ``lock_en_pulse`` deck, and en low from 20 us for 1 us or 200 ns. For the 200 ns pulse it also runs the model with both nodes cleared at once, as before. It ran at typical on the working tree of branch model at commit 3263a89 in 3.34 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - C1 left as en rises (V)
+     - Lock after en rose (us)
+   * - Transistors, 1 us pulse (record *Lock detector on the transistor loop*)
+     -
+     - 10.15
+   * - Model, 1 us pulse
+     - 0.016
+     - 9.27
+   * - Model, 200 ns pulse
+     - 0.321
+     - 6.07
+   * - Model, 200 ns pulse, filter cleared at once
+     - 0
+     - 9.57
+
+C1 left is vctrl at en fall (0.684 V) times exp(-t / 264 ns). In every run the model locked 10.17 us after the first en, as in the model bench's phase 0.
+
+After a 1 us pulse the filter is practically empty, and the model relocks 0.88 us before the transistors. The relock starts with its first ref edge 20 ns after en, nearly the phase of the model bench's phases 12 and 13 (10.14 and 10.40 us from a cold start), and the 16 mV left on C1 moves the last ringing peak across the 0.5% band edge, which is the read-out's own spread of about 1 us (section Lock from enable). After a 200 ns pulse almost half the lock voltage is left, and the model relocks 3.5 us sooner than with a filter cleared at once. No transistor run with a 200 ns pulse was made, so the model's 6.07 us is not yet checked against the circuit.
 
 Margins
 -------
@@ -145,10 +235,12 @@ Margins
      - 46.21
      - 43.54
 
-The phase-margin row (at least 45 deg) is met at every corner. These margins agree within 0.03 deg with the earlier hand record (*Loop gain at the corners*), which took R1 and C1 from the kit equations rather than a simulation. The sampled margin is under 45 deg at the fast corner, as the design review expects. No row of the specification holds it.
+The runs of commit c02f6f8 gave these figures again to the digits shown. The phase-margin row (at least 45 deg) is met at every corner. These margins agree within 0.03 deg with the earlier hand record (*Loop gain at the corners*), which took R1 and C1 from the kit equations rather than a simulation. The sampled margin is under 45 deg at the fast corner, as the design review expects. No row of the specification holds it.
 
 Relock
 ------
+
+The figures in this section are from the runs of commit f758906 with the model added, when the model stepped every 0.1 ns. The relock bench was not rerun after the 1 ns step, which moved the averaged frequency of any reference period by at most 0.05% in the lock runs above. Its start from ``first_fdiv_edge_s`` is otherwise unchanged.
 
 The relock bench runs the model after its transistor run, from the same start: both filter nodes at V_lock + 20 mV, the first fdiv edge at the pre-run's first edge, and the first ref edge there too (no shift in these runs). Both settling times are read by ``angleclock.pll.settling``.
 
@@ -181,7 +273,7 @@ The specification's agreement row (20%) is met at every corner. settle_us moves 
 Planted fault
 -------------
 
-``tests/faults/loop_filter_r1_segment_skipped.patch`` wires the third R1 segment from the first segment's end, so R1 falls to two thirds. We ran the model bench on a patched copy of the same tree:
+``tests/faults/loop_filter_r1_segment_skipped.patch`` wires the third R1 segment from the first segment's end, so R1 falls to two thirds. We ran the model bench on a patched copy of the tree of commit f758906 with the model added, when its lock time was one phase:
 
 .. code-block:: sh
 
@@ -212,14 +304,15 @@ Planted fault
      - 44.65
      - 10.30
 
-The runs took 5.0, 3.5 and 6.1 CPU minutes. The phase-margin row misses at every corner, most clearly at typical and slow. The fault's ``[[fault]]`` entry names that row.
+The runs took 5.0, 3.5 and 6.1 CPU minutes. The phase-margin row misses at every corner, most clearly at typical and slow. The fault's ``[[fault]]`` entry names that row. The phase margin does not depend on the start or the reference phase, but the fault was not rerun on the 16-phase bench, so its lock times are of one phase.
 
 Not run
 -------
 
 - ``signoff run`` was not run on this tree, so the fault entry has not run through sign-off's own patching.
 - The relock runs with the first ref edge shifted (``make relock-start``) were not repeated with the model.
-- ``make crossings`` was not rerun. The model bench alone ran at the four crossings, below.
+- ``make crossings`` was not rerun. The model bench alone ran at the four crossings, below, before the 16 phases and the start from en were added, so its lock times are of one phase.
+- The relock bench was not rerun with the 1 ns model step.
 
 Crossings
 ---------
