@@ -204,7 +204,7 @@ A bench that only watches the loop lock cannot tell a wrong rule from the right 
 
 ``make lock-detect-mutants`` (``bench/lock_detect_mutants.py``) copies the working tree's files and the drawn VCO to ``build/mutants/NAME``, applies one patch there, runs ``signoff sim signoff/angleclock.toml lock_detect --corner typical`` in the copy, and lists the cases that failed. It exits non-zero when a mutant passes the bench or its run gives no failure count. None of this is a switch in the RTL.
 
-``make lock-detect-mutants`` ran on the working tree of branch model at commit 5c673b8 and caught all three (``mutants_missed = 0``) in 13.1 CPU minutes, about 4.4 a mutant, almost all of it the block runs. Every other case of each mutant passed.
+``make lock-detect-mutants`` ran on the working tree of branch model at commit 5c673b8 (the copies were made as each mutant started, and the commits in between changed documentation only) and caught all three (``mutants_missed = 0``) in 13.1 CPU minutes, about 4.4 a mutant, almost all of it the block runs. Every other case of each mutant passed.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +222,6 @@ A bench that only watches the loop lock cannot tell a wrong rule from the right 
      - 3
      - fdiv_30_edges and fdiv_34_edges (lock at 8.595 and 8.594 us, expected low), bad_window_after_lock (lock never fell, since 28 edges lie within 26 to 38)
 
-lock_after_enable passed for all three, as the review expected of one_window.
+lock_after_enable passed for all three, as *Design review*, case E1, found for one_window.
 
 What was not run: the reset test on the synthesised netlist, DRC and LVS of the routed detector, and the testbench around the model at any corner but typical.
