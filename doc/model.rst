@@ -90,7 +90,7 @@ with CORNER each of typical, slow and fast, one at a time beside at most one oth
      - 256.3
      - 31.4
 
-The VCO table takes most of the block runs (about 174 s of 182 at typical, 120 of 133 at slow and 238 of 256 at fast, read from its files' times). The fast corner sits within 2% of the 5-minute budget, so a busier machine can take it over. Before the changes of note *Model bench over its CPU budget*, the block runs alone took 11.1 CPU minutes at the fast corner on the same machine.
+The VCO table takes most of the block runs (about 174 s of 182 at typical, 120 of 133 at slow and 238 of 256 at fast, read from its files' times). The fast corner sits within 2% of the 5-minute budget in that run. A second run at fast on commit 8039ec6, with fewer simulations beside it, took 3.73 CPU minutes (197.9 s of block runs, 21.2 s of Icarus) and printed the same figures, so the CPU time moves by about a quarter with the machine's load, and a busy machine can take the fast corner over the budget. Before the changes of note *Model bench over its CPU budget*, the block runs alone took 11.1 CPU minutes at the fast corner on the same machine.
 
 Lock from enable
 ----------------

@@ -8,4 +8,4 @@ Two changes brought it back:
 - The VCO table's steps were cut to 0.11 us, measured from 30 ns after each step, and its first point (0 V, with the ring's start from en) is held for two steps. In the 0.4 us run at the fast corner every step settled within 0.05% in 30 ns, and the frequency read from 60 to 160 ns after a step agreed with the one from 150 to 400 ns within 0.002%. A settled simulated ring has no jitter, so the frequency is read from two rising edges or more, and 80 ns holds two periods down to 25 MHz (the slow floor is 26.6 MHz).
 - The loop model is stepped every 1 ns in place of 0.1 ns, and its filter update and table look-ups are static rather than automatic, which Icarus runs much faster. One run at typical fell to about 1.1 s, and the 16 runs took 13 to 31 s at the three corners. Over six reference phases at typical, the lock times were equal to four decimals with either step, and the frequency averaged over any reference period differed by at most 0.034 MHz (0.05%).
 
-With both, and the 16 phases, the bench took 3.40, 2.52 and 4.90 CPU minutes at typical, slow and fast (record *Loop model*). The fast corner keeps under 2% of headroom, so a busier machine can take it over the budget again. The VCO's lost edge that the coarser step exposed is a note of its own (*Loop model's VCO lost an edge on a coarse step*).
+With both, and the 16 phases, the bench took 3.40, 2.52 and 4.90 CPU minutes at typical, slow and fast (record *Loop model*). The fast corner kept under 2% of headroom in that run and took 3.73 CPU minutes in a second one on a less busy machine, so a busy machine can take it over the budget again. The VCO's lost edge that the coarser step exposed is a note of its own (*Loop model's VCO lost an edge on a coarse step*).
