@@ -58,7 +58,7 @@ The model figures are the ranges over the 16 phases of the runs in record *Loop 
      - 7.61 to 7.90
      - 8.7949
 
-The signed-off lock runs' frequency tables were not kept, so the transistor split with this measure has not been made at any corner.
+The signed-off lock runs' frequency tables were not kept, so the transistor split with this measure has not been made at any corner. A lock run at typical for it (``signoff sim signoff/angleclock.toml lock --corner typical``, working tree of branch model at commit c02f6f8) reached the bench's 90-minute time-out after 87 CPU minutes on 8 cores shared with other simulations, and gave no table.
 
 Slewing takes 60 to 80% of the model's lock time at every corner, and the filter's capacitance over the pump's charge current sets it, so the lock time follows V_lock. Start-up is under 1%. Only a pre-charge of the filter would shorten lock much further (a later mode). The slow corner's low lock voltage is offset by its low pump current, so it slews about as long as typical.
 

@@ -312,7 +312,7 @@ Not run
 - ``signoff run`` was not run on this tree, so the fault entry has not run through sign-off's own patching.
 - The relock runs with the first ref edge shifted (``make relock-start``) were not repeated with the model.
 - ``make crossings`` was not rerun. The model bench alone ran at the four crossings, below, before the 16 phases and the start from en were added, so its lock times are of one phase.
-- The relock bench was not rerun with the 1 ns model step.
+- The relock bench was not rerun with the 1 ns model step to the end. A run at fast (``signoff sim signoff/angleclock.toml relock --corner fast``, commit 8039ec6) reached the bench's 20-minute time-out on 8 cores shared with other simulations before its model run, so the agreement row with the 1 ns step is unchecked.
 
 Crossings
 ---------
