@@ -49,7 +49,8 @@ def test_parameter_file_refuses_a_negative_capacitor(tmp_path):
         write(tmp_path / "bad.params", straight_vco(), c1=-1e-12)
 
 
-@pytest.mark.parametrize("case", ["model_garbled.params", "model_no_r1.params", "model_vco_falling_control.params"])
+@pytest.mark.parametrize("case", ["model_parameters_garbled.txt", "model_parameters_no_r1.txt",
+                                  "model_parameters_vco_falling_control.txt"])
 def test_model_refuses_a_bad_parameter_file(tmp_path, case):
     with pytest.raises(ModelError):
         model.run(tmp_path, CASES / case, 100e-9, 20e-9, 1e-6)
