@@ -4,7 +4,7 @@ SIM := signoff sim signoff/angleclock.toml
 RECORD := signoff sim records/angleclock.toml
 JOBS ?= 2
 
-.PHONY: test pytest signoff lock lock-en-pulse vco-pushing offset-budget pump-sweep vco-mismatch relock-start crossings tables sizing clean
+.PHONY: test pytest signoff lock lock-en-pulse vco-pushing offset-budget pump-sweep vco-mismatch relock-start relock-below crossings tables sizing clean
 
 # The lock detector RTL, run by the transistor lock bench through d_cosim. Icarus defaults to a
 # 1 s timescale, which rounds every SPICE event to time zero, so 1 ns/1 ps is given here.
@@ -60,6 +60,16 @@ vco-mismatch: $(DEPENDENCIES) layout
 # Relock with its first ref edge moved by 2 ns and 20 ns either way, at typical, outside CI
 relock-start: $(DEPENDENCIES) layout
 	@status=0; JOBS=$(JOBS) $(PYTHON) bench/relock_start.py typical > build/relock_start.csv || status=$$?; cat build/relock_start.csv; exit $$status
+
+# Relock from V_lock - 20 mV at each corner, the three corners in parallel, outside CI
+relock-below: $(DEPENDENCIES) layout
+	@mkdir -p build; pids=""; \
+	for corner in typical slow fast; do \
+	  (RELOCK_STEP_MV=-20 $(SIM) relock --corner $$corner -j 1 --out build/relock_below_$$corner > build/relock_below_$$corner.log 2>&1) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in typical slow fast; do echo "== $$corner"; cat build/relock_below_$$corner/spec/relock/$$corner/command.log || status=1; done; \
+	exit $$status
 
 # The short benches once at the crossings of supply, temperature and passives, outside CI
 crossings: $(DEPENDENCIES) layout

@@ -6,7 +6,8 @@ import numpy as np
 from angleclock import blocks, measure, model, ngspice, pll, vlock
 from angleclock.waveform import read_wrdata
 
-STEP_V = 0.020
+# A record runs the relock from below V_lock with this set to -20; never set in sign-off runs
+STEP_V = float(os.environ.get("RELOCK_STEP_MV", "20")) * 1e-3
 RUN = 6e-6
 PRE_RUN = 300e-9
 PULSE_LIMIT = 2e-9
@@ -114,6 +115,7 @@ def main():
     ripple = measure.peak_to_peak(time, data["v(xdut.vctrl)"], RUN - 1e-6, RUN)
     dummy_error = measure.mean(time, np.abs(data["v(xdut.xpump.dummy)"] - data["v(xdut.vctrl)"]), RUN - 1e-6, RUN)
 
+    print(f"step_mv = {STEP_V * 1e3:.1f}")
     print(f"ref_shift_ns = {SHIFT * 1e9:.3f}")
     print(f"vlock_v = {locked:.4f}")
     print(f"first_edge_ns = {first_edge * 1e9:.3f}")
