@@ -112,6 +112,7 @@ vhold vctrl 0 {control:.5f}
 set wr_singlescale
 set wr_vecnames
 run
+{ngspice.raw_end("model_pfd.end")}
 linearize v(up) v(dn)
 wrdata model_pfd.wrdata v(up) v(dn)
 .endc

@@ -2,12 +2,13 @@ import os
 from pathlib import Path
 
 from angleclock import measure, pll
-from angleclock.waveform import read_wrdata, require_span
+from angleclock.waveform import read_wrdata, require_run_end, require_span
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 data = read_wrdata(folder / "lock.wrdata", ["v(clk)", "v(xdut.vctrl)", "v(ref)", "v(en)", "v(lock)", "supply_charge"])
 require_span(data, 0, 30.1e-6, "lock.wrdata")
+require_run_end(folder / "lock.end", 30.1e-6)
 
 enabled = pll.enable_time(data["time"], data["v(en)"], vdd)
 settled = pll.settling(data["time"], data["v(clk)"], data["v(ref)"], vdd, enabled)

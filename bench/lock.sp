@@ -40,6 +40,8 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
+let run_end = time[length(time)-1]
+print run_end > lock.end
 * Integrate before resampling, so the current's narrow spikes are not lost
 let supply_charge = -integ(i(vsup))
 linearize v(clk) v(xdut.vctrl) v(ref) v(en) v(lock) supply_charge

@@ -3,12 +3,13 @@ import sys
 from pathlib import Path
 
 from angleclock import measure, pll
-from angleclock.waveform import read_wrdata, require_span
+from angleclock.waveform import read_wrdata, require_run_end, require_span
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 data = read_wrdata(folder / "en_pulse.wrdata", ["v(clk)", "v(xdut.vctrl)", "v(ref)", "v(en)", "v(lock)"])
 require_span(data, 0, 45e-6, "en_pulse.wrdata")
+require_run_end(folder / "en_pulse.end", 45e-6)
 time, lock = data["time"], data["v(lock)"]
 
 rises = measure.crossings(time, data["v(en)"], vdd / 2, "rise")

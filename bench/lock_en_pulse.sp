@@ -40,6 +40,8 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
+let run_end = time[length(time)-1]
+print run_end > en_pulse.end
 linearize v(clk) v(xdut.vctrl) v(ref) v(en) v(lock)
 wrdata en_pulse.wrdata v(clk) v(xdut.vctrl) v(ref) v(en) v(lock)
 .endc

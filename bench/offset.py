@@ -55,6 +55,7 @@ vhold vctrl 0 {control:.5f}
 set wr_singlescale
 set wr_vecnames
 run
+{ngspice.raw_end("offset.end")}
 let pump_charge = integ(i(vhold))
 linearize v(ref) v(fb) pump_charge
 wrdata offset.wrdata v(ref) v(fb) pump_charge

@@ -2,12 +2,13 @@ import os
 from pathlib import Path
 
 from angleclock import measure
-from angleclock.waveform import read_wrdata, require_span
+from angleclock.waveform import read_wrdata, require_run_end, require_span
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 data = read_wrdata(folder / "powerdown.wrdata", ["v(en)", "v(clk)", "supply_charge"])
 require_span(data, 0, 22.1e-6, "powerdown.wrdata")
+require_run_end(folder / "powerdown.end", 22.1e-6)
 
 # The loop must have run before it was disabled, or the figure says nothing
 falling = measure.crossings(data["time"], data["v(en)"], vdd / 2, "fall")

@@ -27,6 +27,8 @@ xfdiv_wire fdiv 0 cparasitic c=10f
 set wr_singlescale
 set wr_vecnames
 run
+let run_end = time[length(time)-1]
+print run_end > powerdown.end
 let supply_charge = -integ(i(vsup))
 linearize v(en) v(clk) supply_charge
 wrdata powerdown.wrdata v(en) v(clk) supply_charge

@@ -67,6 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+{ngspice.raw_end("pump_follower.end")}
 let dummy = v(xdut.dummy)
 linearize v(out) dummy
 wrdata pump_follower.wrdata v(out) dummy

@@ -49,6 +49,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
+let run_end = time[length(time)-1]
+print run_end > vco_tune.end
 let supply_charge = -integ(i(vsup))
 wrdata vco_tune.wrdata v(clk) v(vctrl) supply_charge
 .endc

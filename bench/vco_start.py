@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from angleclock import measure
-from angleclock.waveform import read_wrdata, require_span
+from angleclock.waveform import read_wrdata, require_run_end, require_span
 
 STOP = 0.5e-6
 SETTLED_PERIODS = 4
@@ -13,6 +13,7 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 data = read_wrdata(folder / "vco_start.wrdata", ["v(en)", "v(clk_low)", "v(clk_high)"])
 require_span(data, 0, STOP, "vco_start.wrdata")
+require_run_end(folder / "vco_start.end", STOP)
 time = data["time"]
 
 enable = measure.crossings(time, data["v(en)"], vdd / 2)

@@ -39,6 +39,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
+let run_end = time[length(time)-1]
+print run_end > vco_start.end
 wrdata vco_start.wrdata v(en) v(clk_low) v(clk_high)
 .endc
 .end

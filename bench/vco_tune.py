@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from angleclock import measure
-from angleclock.waveform import WaveformError, read_wrdata, require_span
+from angleclock.waveform import WaveformError, read_wrdata, require_run_end, require_span
 
 STEP = 0.5e-6
 SETTLE = 0.15e-6
@@ -18,6 +18,7 @@ time = data["time"]
 # STEP SCHEDULE
 targets = [vdd * k / 11 for k in range(12)] + [vdd - 0.25, 0.2]
 require_span(data, 0, len(targets) * STEP, "vco_tune.wrdata")
+require_run_end(folder / "vco_tune.end", len(targets) * STEP)
 
 # FREQUENCY AND SUPPLY PER STEP
 control, frequency, supply = [], [], []

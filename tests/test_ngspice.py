@@ -23,18 +23,27 @@ c1 a 0 1p
 {ic}
 .tran 1n 10n
 .control
+{stop}
 run
+let run_end = time[length(time)-1]
+print run_end > rc.end
 .endc
 """
 
 
 def test_initial_state_on_existing_nodes_runs(corner):
-    ngspice.run(corner, "ic_good", RC.format(ic=".ic v(a)=1"))
+    ngspice.run(corner, "ic_good", RC.format(ic=".ic v(a)=1", stop=""))
 
 
 def test_initial_state_on_a_missing_node_fails(corner):
     with pytest.raises(ngspice.SimulationError, match="non-existent node"):
-        ngspice.run(corner, "ic_missing", RC.format(ic=".ic v(a)=1 v(xdut.xvco.n1)=0"))
+        ngspice.run(corner, "ic_missing", RC.format(ic=".ic v(a)=1 v(xdut.xvco.n1)=0", stop=""))
+
+
+def test_run_stopped_early_fails(corner):
+    # ngspice halts at 5 ns without an error in its log, as an aborted run would leave it
+    with pytest.raises(ngspice.SimulationError, match="stopped at 5"):
+        ngspice.run(corner, "rc_stopped", RC.format(ic=".ic v(a)=1", stop="stop when time > 5n"))
 
 
 def test_not_run_by_signoff():
