@@ -65,10 +65,10 @@ relock-start: $(DEPENDENCIES) layout
 relock-below: $(DEPENDENCIES) layout
 	@mkdir -p build; pids=""; \
 	for corner in typical slow fast; do \
-	  (RELOCK_STEP_MV=-20 $(SIM) relock --corner $$corner -j 1 --out build/relock_below_$$corner > build/relock_below_$$corner.log 2>&1) & pids="$$pids $$!"; \
+	  ($(RECORD) relock_below --corner $$corner -j 1 --out build/relock_below_$$corner > build/relock_below_$$corner.log 2>&1) & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in typical slow fast; do echo "== $$corner"; cat build/relock_below_$$corner/spec/relock/$$corner/command.log || status=1; done; \
+	for corner in typical slow fast; do echo "== $$corner"; cat build/relock_below_$$corner/spec/relock_below/$$corner/command.log || status=1; done; \
 	exit $$status
 
 # The short benches once at the crossings of supply, temperature and passives, outside CI
