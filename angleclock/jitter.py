@@ -74,3 +74,43 @@ def thermal_ratio(density, resistance, temp_c):
     if not (np.isfinite(density) and density >= 0 and resistance > 0):
         raise MeasureError("the density must be a number, not negative, and the resistance positive")
     return float(density ** 2 / (4 * BOLTZMANN * (temp_c + 273.15) * resistance))
+
+
+def window_rms(frequency, density, window, points_per_decade=4000):
+    """rms change of a noise voltage over a time window, from its density (per root hertz).
+
+    The change v(t) - v(t - window) weights the power density by 4 sin^2(pi f window), so noise much
+    slower than the window drops out and a node's own bandwidth near the low end of the spectrum
+    no longer sets the figure. Between points the density is taken as a power law.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.shape != density.shape or frequency.size < 2:
+        raise MeasureError("frequency and density must be arrays of one length, two points or more")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise MeasureError("the noise density holds a negative value, nan or inf")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequencies must be positive and rise")
+    if not (np.isfinite(window) and window > 0):
+        raise MeasureError(f"the window must be a positive time, not {window}")
+    decades = np.log10(frequency[-1] / frequency[0])
+    grid = np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]), max(int(decades * points_per_decade), 2))
+    floor = np.finfo(float).tiny
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density ** 2, floor))))
+    weighted = power * 4 * np.sin(np.pi * grid * window) ** 2
+    return float(np.sqrt(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(grid))))
+
+
+def coherent_period_jitter(own, shared):
+    """rms period jitter from each edge's own displacement and its share from the common bias.
+
+    The own parts are independent from edge to edge. The common bias moves every edge of a period
+    together, so its shares add as amplitudes, which bounds the correlated part from above.
+    """
+    own, shared = np.asarray(own, float), np.asarray(shared, float)
+    if own.size == 0 or own.shape != shared.shape:
+        raise MeasureError("one own and one shared displacement for each edge, one edge or more")
+    if not (np.all(np.isfinite(own)) and np.all(np.isfinite(shared))):
+        raise MeasureError("an edge displacement is not a number")
+    if np.any(own < 0) or np.any(shared < 0):
+        raise MeasureError("edge displacements are rms values and can't be negative")
+    return float(np.sqrt(np.sum(own ** 2) + np.sum(shared) ** 2))

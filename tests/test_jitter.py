@@ -116,6 +116,76 @@ def test_thermal_ratio_refuses_nan():
         jitter.thermal_ratio(float("nan"), 1e3, 27)
 
 
+# NOISE OVER A WINDOW
+
+def test_window_of_integrated_white_current():
+    # A white current into a capacitor: the change over the window is S_i window / 2 / C^2
+    current, capacitance, window = 1e-24, 20e-15, 1.5e-9
+    frequency = np.logspace(3, 13, 201)
+    density = np.sqrt(current) / (2 * np.pi * frequency * capacitance)
+    expected = np.sqrt(current * window / 2) / capacitance
+    assert jitter.window_rms(frequency, density, window) == pytest.approx(expected, rel=1e-3)
+
+
+def test_window_of_white_voltage_is_two_independent_samples():
+    frequency = np.linspace(1e3, 1e10, 11)
+    rms = jitter.window_rms(frequency, np.full(frequency.size, 1e-9), 1e-9)
+    assert rms == pytest.approx(np.sqrt(2) * 1e-9 * np.sqrt(1e10), rel=1e-3)
+
+
+def test_window_grows_with_its_length():
+    frequency = np.logspace(3, 13, 201)
+    density = 1e-12 / frequency
+    short, long = (jitter.window_rms(frequency, density, window) for window in (1e-9, 4e-9))
+    assert long == pytest.approx(2 * short, rel=1e-3)
+
+
+def test_window_refuses_garbled_input():
+    frequency = np.logspace(3, 9, 7)
+    with pytest.raises(MeasureError):
+        jitter.window_rms(frequency, np.full(7, np.nan), 1e-9)
+    with pytest.raises(MeasureError):
+        jitter.window_rms(frequency, np.full(6, 1e-9), 1e-9)
+    with pytest.raises(MeasureError):
+        jitter.window_rms(frequency[::-1], np.full(7, 1e-9), 1e-9)
+    with pytest.raises(MeasureError):
+        jitter.window_rms(frequency, np.full(7, 1e-9), 0.0)
+
+
+def test_window_of_the_spectrum_file():
+    data = read_wrdata(CASES / "noise_spectrum.wrdata", ["onoise_spectrum"], scale="frequency")
+    # A window of many periods of the band's top: the weight averages 2 over the band
+    rms = jitter.window_rms(data["frequency"], data["onoise_spectrum"], 10e-6)
+    span = data["frequency"][-1] - data["frequency"][0]
+    assert rms == pytest.approx(np.sqrt(2 * span) * 6.6e-9, rel=0.02)
+
+
+# COHERENT BIAS SHARE
+
+def test_coherent_share_adds_as_amplitudes():
+    own, shared = np.full(10, 3e-12), np.full(10, 1e-12)
+    assert jitter.coherent_period_jitter(own, shared) == pytest.approx(np.sqrt(10 * 9e-24 + 100e-24))
+    assert jitter.coherent_period_jitter(own, np.zeros(10)) == pytest.approx(np.sqrt(10) * 3e-12)
+
+
+def test_coherent_unequal_edges_in_both_orders():
+    own, shared = np.array([1e-12, 4e-12]), np.array([2e-12, 0.5e-12])
+    expected = np.sqrt(17e-24 + 2.5e-12 ** 2)
+    assert jitter.coherent_period_jitter(own, shared) == pytest.approx(expected)
+    assert jitter.coherent_period_jitter(own[::-1], shared[::-1]) == pytest.approx(expected)
+
+
+def test_coherent_refuses_missing_or_garbled_edges():
+    with pytest.raises(MeasureError):
+        jitter.coherent_period_jitter([], [])
+    with pytest.raises(MeasureError):
+        jitter.coherent_period_jitter([1e-12, 2e-12], [1e-12])
+    with pytest.raises(MeasureError):
+        jitter.coherent_period_jitter([1e-12, float("nan")], [1e-12, 1e-12])
+    with pytest.raises(MeasureError):
+        jitter.coherent_period_jitter([1e-12, 1e-12], [-1e-12, 1e-12])
+
+
 # SPECTRUM FILES
 
 def test_noise_spectrum_reads_by_frequency():
