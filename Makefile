@@ -61,14 +61,16 @@ vco-mismatch: $(DEPENDENCIES) layout
 relock-start: $(DEPENDENCIES) layout
 	@status=0; JOBS=$(JOBS) $(PYTHON) bench/relock_start.py typical > build/relock_start.csv || status=$$?; cat build/relock_start.csv; exit $$status
 
-# Relock from V_lock - 20 mV at each corner, the three corners in parallel, outside CI
+# Relock from V_lock - 20 mV at each corner, the three corners in parallel, outside CI.
+# SIDE=above runs the sign-off relock from + 20 mV the same way, for figures beside it.
+SIDE ?= below
 relock-below: $(DEPENDENCIES) layout
 	@mkdir -p build; pids=""; \
 	for corner in typical slow fast; do \
-	  ($(RECORD) relock_below --corner $$corner -j 1 --out build/relock_below_$$corner > build/relock_below_$$corner.log 2>&1) & pids="$$pids $$!"; \
+	  ($(RECORD) relock_$(SIDE) --corner $$corner -j 1 --out build/relock_$(SIDE)_$$corner > build/relock_$(SIDE)_$$corner.log 2>&1) & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in typical slow fast; do echo "== $$corner"; cat build/relock_below_$$corner/spec/relock_below/$$corner/command.log || status=1; done; \
+	for corner in typical slow fast; do echo "== $$corner"; cat build/relock_$(SIDE)_$$corner/spec/relock_$(SIDE)/$$corner/command.log || status=1; done; \
 	exit $$status
 
 # The short benches once at the crossings of supply, temperature and passives, outside CI
