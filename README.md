@@ -75,7 +75,7 @@ The tests, which CI runs: pytest on the measurement and sizing code, then `signo
 
 Both commands install the Python package and its dependencies first (once, into `python3`), build the VCO's layout (`make layout`, which installs gdstk into `$PYTHON_EXE`, the Python that has the klayout module), and compile the lock detector for the lock bench's d_cosim (`build/rtl/lock_detect.vvp`).
 
-Other targets: `make layout` (the drawn VCO, `build/gds/vco.gds`), `make layout-plot` (its picture, `doc/vco_layout.png`), `make pump-sweep` (pump current against control voltage at each corner), `make vco-mismatch` (the VCO's floor and reach over 20 fixed mismatch seeds at typical), `make relock-start` (relock with its first ref edge moved by 2 ns and 20 ns), `make crossings` (short benches and the model at the crossings of the specification's ranges), `make lock-en-pulse` (the lock run with a 1 us en-low pulse at 20 us, which clears lock), `make vco-pushing` (the VCO's supply pushing at its lock voltage), `make offset-budget` (the shares of the static phase offset), `make tables` and `make sizing` (the gm/ID and inverter-delay tables, and the first-cut sizes from them). `python3 sizing/corners.py` prints the loop gain and both phase margins at each corner from `vco_tune` and `pump_sweep` runs.
+Other targets: `make layout` (the drawn VCO, `build/gds/vco.gds`), `make layout-plot` (its picture, `doc/vco_layout.png`), `make pump-sweep` (pump current against control voltage at each corner), `make vco-mismatch` (the VCO's floor and reach over 20 fixed mismatch seeds at typical), `make relock-start` (relock with its first ref edge moved by 2 ns and 20 ns), `make relock-below` (relock from 20 mV below the lock voltage at the three corners, record `doc/relock_below.rst`), `make crossings` (short benches and the model at the crossings of the specification's ranges), `make lock-en-pulse` (the lock run with a 1 us en-low pulse at 20 us, which clears lock), `make vco-pushing` (the VCO's supply pushing at its lock voltage), `make offset-budget` (the shares of the static phase offset), `make tables` and `make sizing` (the gm/ID and inverter-delay tables, and the first-cut sizes from them). `python3 sizing/corners.py` prints the loop gain and both phase margins at each corner from `vco_tune` and `pump_sweep` runs.
 
 ## Tools
 
