@@ -31,6 +31,8 @@ Results
 
 Each corner ran once with ``signoff sim signoff/angleclock.toml jitter --corner CORNER -j 1 --out build/sim_jitter_CORNER``, with the extracted VCO, on the working tree of branch guard at commit bcd52d7 with the bench and ``angleclock.jitter`` as in commit 14e0e8f except one line: that tree still printed the slope method's figure under ``period_jitter_ps`` and the new figure only under ``delay_jitter_coherent_ps``. The runs took 6.8, 5.6 and 7.4 CPU minutes at typical, slow and fast (user time from ``/usr/bin/time``).
 
+The fast corner was run again with ``--out build/sim_jitter_fast_rerun`` on branch guard between commits ce15c92 and 376610d, which differ only in the relock record and carry the bench of commit 14e0e8f. It printed ``period_jitter_ps = 29.5408`` and every other figure the same to the last digit, in 6.2 CPU minutes. signoff's table reads that figure as the period_jitter stretch row met at fast.
+
 .. list-table::
    :header-rows: 1
 
