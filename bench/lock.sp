@@ -32,7 +32,7 @@ xfdiv_wire fdiv 0 cparasitic c=10f
 
 * A 0.25 ns maximum step stopped the fast-corner run on 'timestep too small' at 6.8 us
 .tran 50p 30.1u 0 0.1n
-.save v(clk) v(xdut.vctrl) v(ref) v(en) v(lock) i(vsup)
+.save v(clk) v(xdut.vctrl) v(ref) v(fdiv) v(en) v(lock) i(vsup)
 
 .control
 * d_cosim would cut trtol to 1 for the whole circuit; 7 is the default that the run takes without it
@@ -42,7 +42,7 @@ set wr_vecnames
 run
 * Integrate before resampling, so the current's narrow spikes are not lost
 let supply_charge = -integ(i(vsup))
-linearize v(clk) v(xdut.vctrl) v(ref) v(en) v(lock) supply_charge
-wrdata lock.wrdata v(clk) v(xdut.vctrl) v(ref) v(en) v(lock) supply_charge
+linearize v(clk) v(xdut.vctrl) v(ref) v(fdiv) v(en) v(lock) supply_charge
+wrdata lock.wrdata v(clk) v(xdut.vctrl) v(ref) v(fdiv) v(en) v(lock) supply_charge
 .endc
 .end
