@@ -8,14 +8,12 @@ vbench vdd_bench 0 {vdd}
 * REFERENCE AND ENABLE
 * Each generator reaches its kit buffer through 1 kOhm and 50 fF of cable. Driven straight from
 * the ideal source, the slow-corner run stopped on 'timestep too small' in the reference buffer.
-* The cable resistor is a plain one. With the kit's rppd there and chgtol 1e-12, runs stopped on
-* 'timestep too small' at ref_source 0.37 ns after a falling ref edge, and a plain 1 kOhm ran on.
 vref_source ref_generator 0 pulse(0 {vdd} 20n 100p 100p 62.4n 125n)
-rref_cable ref_generator ref_source 1k
+xref_cable ref_generator ref_source 0 rppd w=1u l=3.5u b=0
 xref_cable_load ref_source 0 cparasitic c=50f
 xref_buffer ref ref_source vdd_bench 0 sg13g2_buf_1
 ven_source en_generator 0 pwl(0 0 100n 0 100.1n {vdd})
-ren_cable en_generator en_source 1k
+xen_cable en_generator en_source 0 rppd w=1u l=3.5u b=0
 xen_cable_load en_source 0 cparasitic c=50f
 xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
 
