@@ -196,3 +196,88 @@ The unchanged deck (configuration's tolerances, 0.1 ns step) ran whole at the th
 The figures were printed by ``bench/lock.py`` on each run's folder. Typical and slow equal those of the clean-clone run of commit ab6f593 with the 0.25 ns step (10.17 and 10.42 us), so the smaller step moved neither. The fast corner, which stopped there, now locks in 8.79 us. A lock run takes about 40 CPU minutes a corner, so the bench's time-out in ``signoff/angleclock.toml``, 45 minutes, left no room on a loaded machine. In the clean-clone ``.ci/run`` of commit 3bb3efd on 8 cores the three lock runs took 49.2, 45.8 and 51.8 minutes of wall time at typical, slow and fast, with the same lock times. That run had a 60-minute time-out; it is now 90, since 52 of 60 leaves little on a slower core.
 
 Three attempts are recorded here: the first search on 4 us runs (first part), the search on the extracted netlist above, and the whole 30 us candidate run. The target of 15 CPU minutes a lock run stays unmet, and ``ci_time`` stays in ``signoff/pending`` with these figures.
+
+Third search, on the stops with a large chgtol
+----------------------------------------------
+
+The review's best candidate, ``chgtol=1e-12`` at reltol 1e-4 with the 0.1 ns step, had stopped on 'timestep too small' at every corner (typical 2.20787 us, slow 23.58 us, fast 13.0041 us). We looked for a node with almost no capacitance at the typical stops and found none (note *Lock runs with a large chgtol stopped on fast edges*). The stops follow fast edges, which this chgtol no longer guards.
+
+Cut-deck runs with ``chgtol=1e-12`` (hand runs of decks that ``signoff sim`` wrote, typical from commit c4a0e07 and fast from commit 20743b7, with the option line added after the header):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, deck, maximum step
+     - Result
+     - Accepted / rejected points
+     - CPU (s)
+   * - typical, as signed off, 0.1 ns
+     - stopped at 2.20787 us
+     - 22 577 / 609
+     - 261
+   * - typical, no lock detector, 0.1 ns
+     - stopped at 3.33287 us (ref_source)
+     -
+     -
+   * - typical, 0.5 fF on 6 PFD stack nodes, 0.1 ns
+     - stopped at 0.211 us
+     -
+     -
+   * - typical, 0.5 fF on 18 PFD nodes, 0.1 ns
+     - ran 4 us
+     - 40 841 / 944
+     - 477
+   * - typical, plain 1 kOhm cables, 0.1 ns
+     - ran 4 us
+     - 40 877 / 978
+     - 502
+   * - fast, plain cables, 0.25 ns
+     - stopped at 0.5255 us
+     -
+     -
+   * - fast, plain cables, 0.25 ns, ``reltol=1e-3 chgtol=1e-13``
+     - stopped at 0.5338 us
+     -
+     -
+
+The configuration's tolerances on the typical deck took 736 CPU s for the first 2.4 us (53 844 accepted and 20 428 rejected points), so ``chgtol=1e-12`` ran the start about 2.6 times faster per microsecond.
+
+Whole 30 us runs with the plain cables (commit 20743b7). The configuration's runs are ``signoff sim signoff/angleclock.toml lock --corner X``; the others are that deck run by hand with ngspice and ``bench/lock.py``. They ran beside about ten other ngspice processes on eight cores, and the slow run at the configuration's tolerances took 85 CPU minutes here against 41 in the clean-clone CI, so every CPU figure below reads about twice what CI would give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, option line
+     - Result
+     - lock_time_us
+     - frequency_final_mhz
+     - CPU minutes
+   * - slow, none (configuration)
+     - ran; lock_assert_us 16.5451, supply_ua 80.682
+     - 10.4198
+     - 63.9994
+     - 85.3
+   * - typical, none (configuration)
+     - stopped by the bench's 90-minute time-out
+     -
+     -
+     - 85.7
+   * - fast, none (configuration)
+     - stopped by the bench's 90-minute time-out
+     -
+     -
+     - 85.8
+   * - typical, ``reltol=1e-3 chgtol=1e-13``
+     - stopped by hand, unfinished
+     -
+     -
+     - 36.3
+   * - typical, ``chgtol=1e-12``
+     - stopped on 'timestep too small' at 19.207 us, on a rising clk edge (195 225 accepted, 2 566 rejected points)
+     -
+     -
+     - 32.2
+
+The slow run gives the signed-off lock time to four digits with the plain cables. No candidate finished, so no clock periods were compared. The lock deck went back to its rppd cables and keeps the configuration's tolerances and the 0.1 ns step.
+
+The 0.1 ns step alone sets a floor of 301 000 accepted points a run. The ``chgtol=1e-12`` run, in which nearly every step was that maximum, needed about four Newton iterations a point, and at the 1.3 ms an iteration measured at CI load that floor is about 26 CPU minutes. A lock run of 15 CPU minutes therefore needs a longer step through most of the run, and at the fast corner every step above 0.1 ns has stopped so far. The target stays unmet, and ``ci_time`` stays in ``signoff/pending``.
