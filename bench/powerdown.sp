@@ -20,13 +20,19 @@ xclk_wire clk 0 cparasitic c=50f
 xfdiv_load fdiv_load fdiv vdd_bench 0 sg13g2_buf_1
 xfdiv_wire fdiv 0 cparasitic c=10f
 
-.tran 100p 22.1u 0 0.25n
+* No TMAX, so the step is capped at TSTEP while the ring runs. The cap is lifted 0.5 us after en
+* falls, because the disabled circuit needs no 0.25 ns steps.
+.tran 0.25n 22.1u
 .save v(en) v(clk) i(vsup)
 
 .control
 set wr_singlescale
 set wr_vecnames
+stop when time > 2.6u
 run
+delete all
+set nostepsizelimit
+resume
 let supply_charge = -integ(i(vsup))
 linearize v(en) v(clk) supply_charge
 wrdata powerdown.wrdata v(en) v(clk) supply_charge
