@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector (L1). After the first cut, the changed plan (self-biased floor reference, steered pump with a dummy follower, filter resized to the measured Kvco, layout, CI budget) was read again by one reviewer, with the first cut's measured figures in hand (cases D1 to D8). Each case below was worked by reading and arithmetic, with no simulation. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Every part that a case names is built.
+The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector (L1). After the first cut, the changed plan (self-biased floor reference, steered pump with a dummy follower, filter resized to the measured Kvco, layout, CI budget) was read again by one reviewer, with the first cut's measured figures in hand (cases D1 to D8). The built loop was then read by three reviewers, one on the netlists and the layout, one on the benches and measurement code and one on the model and the detector (cases E1 to E13). The R, L and D cases were worked by reading and arithmetic, with no simulation, and the E cases also with the project's pytest and Icarus benches and scratch copies of the detector RTL. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Every part that a case names is built, except the circuit and layout repairs of E5, E6, E10 and E11, which are open.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,68 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - Minor
      - Planted circuit faults move to the pump, bias, filter or divider, and VCO slips go into the layout script.
      - The VCO slip moved into the layout script (``tests/faults/vco_layout_open_capacitor.patch``, caught by LVS in the VCO's configuration). The circuit fault is in the bias block: its reference PMOS with the gate on vss in place of enb (``tests/faults/bias_reference_always_on.patch``), which leaves the reference leg on at en low. By hand, ``signoff sim signoff/angleclock.toml powerdown --corner fast`` gave 7.16 uA with it against 0.384 uA without (limit 2 uA); signoff's faults check runs it in CI. The fault that moves a model figure is in the loop filter: its third R1 segment wired from the first segment's end (``tests/faults/loop_filter_r1_segment_skipped.patch``), which cuts R1 to two thirds and the model's phase margin to 41.92, 41.07 and 44.65 deg at typical, slow and fast in hand runs of the ``model`` bench (limit 45 deg).
+   * - E1
+     - The detector's self-checking bench passed detectors that lock after one good window, never drop lock on a bad window, or accept 26 to 38 edges a window, because the loop's own lock lands inside the accepted range.
+     - Serious
+     - Directed fdiv streams of 30, 31, 33 and 34 edges a window, one bad window after lock, lock still low at the end of the first good window, and a skew pattern whose period does not divide 32.
+     - The ``lock_detect`` bench's directed cases. ``make lock-detect-mutants`` applies the three wrong rules as patches to copies of the tree, and each failed the bench (4, 1 and 3 failures, record *Lock detector*, section Wrong lock rules).
+   * - E2
+     - The model's lock time was one sample of a spread about 1 us wide, since the reference's start phase alone moved it from 9.43 to 10.47 us, and the model started the ring 2.5 ns after en.
+     - Serious
+     - The model takes the ring's measured start delay and the divider's start state, and the lock-time row is the worst of 16 reference phases over one period.
+     - The ``model`` bench prints every phase and the worst as lock_time_us. The record *Loop model*, section Lock from enable, sets the transistor lock times against the model's range. Typical and slow fall inside it, and the fast corner lies 0.90 us above its top, which is not explained yet.
+   * - E3
+     - The detector bench read a committed parameter file, which goes stale when any block changes.
+     - Serious
+     - The bench makes its own block runs at typical in the same run, and no parameter file is committed.
+     - The ``lock_detect`` bench's log shows its block runs. No ``*.params`` file is left in the tree.
+   * - E4
+     - ``linearize`` builds its time axis from the stop time and fills past an abort, so a run that stopped early passed the span check with a wrong figure.
+     - Serious
+     - Every transient deck writes its raw last time point before ``linearize``, and every post-script and command bench checks it before reading a figure.
+     - ``angleclock.waveform.require_run_end`` and ``angleclock.ngspice.run``, with pytest cases shaped like linearize's output after an abort, which fail (note *A run cut short passed the span check*).
+   * - E5
+     - At ff, 1.08 V, 105 C, f(VDD - 0.25 V) is 51.74 MHz, and the mismatch spread puts about 1% of dice over the 56 MHz row.
+     - Serious
+     - Lengthen the floor resistor until the worst of 20 seeds at that crossing is at or below 53 MHz.
+     - Open. A circuit repair not yet made, listed in ``signoff/pending``.
+   * - E6
+     - The filter was sized on a chord of the VCO table (152.9 MHz/V) while the slope at lock is 166.7 MHz/V, so the loop runs at 262 kHz and damping 0.741.
+     - Minor
+     - Resize by the Holladay procedure on the slope at the typical lock point, and take that slope in the linearized loop.
+     - Open. A circuit repair not yet made, listed in ``signoff/pending``.
+   * - E7
+     - The jitter estimate's spread between corners was taken to come from the slope method's lower limit, and the shared bias noise was added as if independent.
+     - Minor
+     - Cross-check with noise gathered over each stage's delay, add the shared bias noise coherently over the ten edges, and record the slope method at f/5 and f/20.
+     - The ``jitter`` bench prints the stage-delay estimate as period_jitter_ps and the slope method at three lower limits. The corner spread stays in the stage-delay estimate, because the stage's noise current differs about 9 times between slow and fast. At fast the estimate is 1.5% under the stretch row, far inside the spread of its forms (record *Period jitter estimate*).
+   * - E8
+     - The relock ran from V_lock + 20 mV only, so the charge half of the pump was never first to act.
+     - Minor
+     - Record the relock from V_lock - 20 mV at every corner.
+     - ``make relock-below`` (record *Relock from below the lock voltage*): settle_us 2.318, 3.069 and 1.817 us at typical, slow and fast, every relock row met.
+   * - E9
+     - chgtol 1e-12 was the best candidate to cut the lock run's CPU, but it had never run whole, and a chgtol above a ring node's charge leaves only the maximum step to bound the error.
+     - Minor
+     - Find the node that stopped the run, give it its real load, then run candidates whole at the three corners.
+     - No node without capacitance was found. The stops follow fast edges that such a chgtol no longer guards (note *Lock runs with a large chgtol stopped on fast edges*, record *Lock run tolerances*). The lock run keeps the configuration's tolerances, and ``ci_time`` stays in ``signoff/pending``.
+   * - E10
+     - The pump netlist's comments on the reference's current density, the follower device's size and the short PMOS length do not match the sizes.
+     - Minor
+     - Correct them.
+     - Open. A circuit repair not yet made, listed in ``signoff/pending``.
+   * - E11
+     - The NMOS mirror that sets the PMOS starving current is drawn outside the matched mirror row, with its cut device in its source.
+     - Minor
+     - Move it into the row with its cut device in its drain.
+     - Open. A layout repair not yet made, listed in ``signoff/pending``.
+   * - E12
+     - The detector's note said that a running reference never looks stopped, but with fdiv above four times ref at a cold fast start the watchdog fires with ref running.
+     - Minor
+     - Correct the note. The watchdog can only clear lock, so it cannot set a false one.
+     - The note in ``rtl/lock_detect.sv`` and the ``lock_detect`` bench's case with fdiv at five times ref, in which the watchdog fired 236 times in 30 us and lock never asserted (record *Lock detector*).
+   * - E13
+     - The model cleared the filter at once at en low, while the circuit takes about 0.5 us, so a short en pulse restarts the two from different voltages.
+     - Minor
+     - The model discharges each filter node with its measured time constant.
+     - ``make model-en-pulse`` runs the model with a 1 us and a 200 ns en-low pulse (record *Loop model*, section En-low pulse). The 1 us pulse relocks 9.27 us after en rose against 10.15 us on transistors. No transistor run with a 200 ns pulse was made.
