@@ -2,14 +2,12 @@ import sys
 from pathlib import Path
 
 
-# A run's wall time is the span of its files' modification times. Each run is one single-threaded
-# simulation on a core of its own while signoff's -j is at most the number of cores, so this is
-# about its CPU time.
+# A run is a folder spec/BENCH/CORNER, in the sign-off run or in a planted fault's copy. Its wall
+# time is the span of its files' modification times. Each run is one single-threaded simulation on
+# a core of its own while signoff's -j is at most the number of cores, so this is about its CPU time.
 def runs(out):
-    for folder in sorted(path for path in Path(out).rglob("*") if path.is_dir()):
+    for folder in sorted(path for path in Path(out).rglob("*") if path.is_dir() and path.parent.parent.name == "spec"):
         files = [path for path in folder.iterdir() if path.is_file()]
-        if not any(path.suffix in (".sp", ".log") for path in files):
-            continue
         times = [path.stat().st_mtime for path in files]
         yield folder.relative_to(out), (max(times) - min(times)) / 60
 

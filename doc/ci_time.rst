@@ -1,0 +1,74 @@
+CI time
+=======
+
+CI must stay within 190 CPU minutes and 30 minutes of wall time on 8 cores, so that it also fits the 120-minute limit on 2 cores. It does not yet. The clean-clone ``.ci/run`` of commit 8bc6d1a on 8 cores, with an empty HOME, took 103.2 minutes of wall time and 567.0 CPU minutes (563.8 user and 3.2 system, from bash's ``times`` for every process that ``.ci/run`` waited for). Both configurations gave SIGNOFF PASS. The models configuration ran on 6 cores and the VCO's beside it on 2, so no run waited for a core it did not have.
+
+Each figure below is a run's wall time, the span of its folder's files, printed by ``python3 records/run_times.py build/signoff/angleclock`` (and ``build/signoff/vco``) on that run. Each run was one single-threaded process on a core of its own, so its wall time is about its CPU time. The cores of that machine ran the same decks about 1.8 times slower than those of the clean-clone run of commit 4e15fd3 (lock at slow 77.2 minutes against 40.7, with the same figures), so the two runs' minutes cannot be compared line by line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow
+     - fast
+     - Budget a run
+   * - lock
+     - 85.9
+     - 77.2
+     - 87.4
+     - 15
+   * - relock
+     - 21.1
+     - 21.4
+     - 22.0
+     - 4
+   * - model
+     - 3.8
+     - 2.0
+     - 4.0
+     - 5
+   * - vco_tune
+     - 9.9
+     - 6.7
+     - 13.3
+     -
+   * - vco_start
+     - 3.2
+     - 2.2
+     - 3.7
+     -
+   * - jitter
+     - 5.2
+     - 4.7
+     - 4.9
+     -
+   * - pump_follower
+     - 3.6
+     - 3.3
+     - 4.2
+     -
+   * - offset, per sample (20 samples, 89.7 in all)
+     - 3.6 to 6.1
+     -
+     -
+     - 0.75
+   * - powerdown
+     -
+     -
+     - 16.7
+     - 2
+   * - lock_detect, with its block runs
+     - 4.6
+     -
+     -
+     -
+   * - lock_detect_flow (2 threads, wall)
+     - 6.6
+     -
+     -
+     -
+
+The planted faults took 15.0 minutes of wall time after the rows (signoff's faults check, 899 s): the bias fault's powerdown at fast 13.5, the filter fault's model runs 4.0, 2.9 and 5.1, and the detector fault's bench 3.7. The VCO's configuration took 1309 s for its rows (vco_tune 13.4, 7.9 and 13.9) and 491 s for DRC, all beside the models configuration.
+
+The lock runs set the wall time. They start first and end about 88 minutes in, and the faults check follows. On 2 cores the same work would take about 280 minutes, more than twice the limit. Three attempts to cut the lock run are recorded in *Lock run tolerances*, and the search for the stops with a large chgtol in the note *Lock runs with a large chgtol stopped on fast edges*. The 0.1 ns maximum step that the fast corner needs sets a floor of 301,000 time points a run, and at about four Newton iterations a point that floor alone is over the 15-minute budget. The powerdown deck now lifts its step limit 0.5 us after en falls, which cut its run by about 28% at the same figure (0.3840 to 0.3835 uA), but most of its time is the enabled first 2.6 us.

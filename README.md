@@ -15,36 +15,36 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. Every figure is from `.ci/run` in a clean clone of commit 4e15fd3 on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. The letter names the earlier run that first printed it, the same to its last digit, as listed in the datasheet (`doc/datasheet.rst`, section Runs): C is `.ci/run` in a clean clone of commit 3bb3efd, and M, R, L, J and D are `signoff sim` runs of the model, relock, lock, jitter and lock-detector benches on the working tree of commit f758906 with this work added. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
+The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. Every figure is from `.ci/run` in a clean clone of commit 8bc6d1a on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
 
 | Row | Limit | Unit | typical | slow | fast | From |
 |---|---|---|---|---|---|---|
-| lock_time | ≤ 25 | us | 10.42 (+58%) | 9.295 (+63%) | 7.795 (+69%) | model, M |
-| lock_time_stretch | ≤ 12 | us | 10.42 (+13%) | 9.295 (+23%) | 7.795 (+35%) | model, M |
-| phase_margin | ≥ 45 | deg | 53.18 (+18%) | 52.60 (+17%) | 54.77 (+22%) | model, M |
-| relock_settling | ≤ 4 | us | 2.325 (+42%) | 3.076 (+23%) | 1.950 (+51%) | extracted VCO, R |
-| relock_ripple | ≤ 8 | mV | 0.199 (+98%) | 0.588 (+93%) | 0.163 (+98%) | extracted VCO, R |
-| model_agreement | ≤ 20 | % | 0.001 | 0.002 | 6.41 (+68%) | model and extracted VCO, R |
-| lock_typical | ≤ 25 | us | 10.17 (+59%) |  |  | extracted VCO, L |
-| lock_transistors | ≤ 25 | us | 10.17 (+59%) | 10.42 (+58%) | 8.795 (+65%) | extracted VCO, L |
-| vco_reach_high | ≥ 72 | MHz | 161.98 (+125%) | 89.31 (+24%) | 242.88 (+237%) | extracted VCO, C |
-| vco_reach_low | ≤ 56 | MHz | 42.50 (+24%) | 26.57 (+53%) | 46.19 (+18%) | extracted VCO, C |
-| vco_floor | ≥ 20 | MHz | 42.37 (+112%) | 26.57 (+33%) | 43.30 (+116%) | extracted VCO, C |
-| vco_startup | ≤ 500 | ns | 65.62 (+87%) | 100.09 (+80%) | 59.21 (+88%) | extracted VCO, C |
-| period_jitter (estimate) | ≤ 30 | ps | 15.74 (+48%) | 8.400 (+72%) | 30.33 (-1%, stretch row missed) | extracted VCO, J |
-| pump_follower_stability | ≤ 20 | % | 0.033 | 0.000 | 0.070 | extracted VCO, C |
-| phase_offset | -1.5 to 1.5 | ns | -0.0549 (+96%, worst of 20) |  |  | extracted VCO, C |
-| locked_supply | ≤ 200 | uA | 92.93 (+54%) |  |  | extracted VCO, L |
-| powerdown_supply | ≤ 2 | uA |  |  | 0.384 (+81%) | extracted VCO, C |
-| lock_detect_bench | 0 | failures | 0 |  |  | RTL around the model, D |
-| lock_detect_reset | 0 | unknown outputs | 0 |  |  | RTL in Icarus, D |
-| lock_detect_routing | 0 | violations | 0 |  |  | ORFS flow, D |
-| lock_detect_setup | ≥ 0 | ns | 30.10 (worst of slow and fast) |  |  | ORFS flow, D |
-| lock_detect_hold | ≥ 0 | ns | 0.110 (worst of slow and fast) |  |  | ORFS flow, D |
+| lock_time | ≤ 25 | us | 10.43 (+58%) | 10.46 (+58%) | 7.897 (+68%) | model, worst of 16 phases |
+| lock_time_stretch | ≤ 12 | us | 10.43 (+13%) | 10.46 (+13%) | 7.897 (+34%) | model, worst of 16 phases |
+| phase_margin | ≥ 45 | deg | 53.18 (+18%) | 52.60 (+17%) | 54.77 (+22%) | model |
+| relock_settling | ≤ 4 | us | 2.325 (+42%) | 3.076 (+23%) | 1.950 (+51%) | extracted VCO |
+| relock_ripple | ≤ 8 | mV | 0.199 (+98%) | 0.588 (+93%) | 0.163 (+98%) | extracted VCO |
+| model_agreement | ≤ 20 | % | 0.001 | 0.002 | 6.41 (+68%) | model and extracted VCO |
+| lock_typical | ≤ 25 | us | 10.17 (+59%) |  |  | extracted VCO |
+| lock_transistors | ≤ 25 | us | 10.17 (+59%) | 10.42 (+58%) | 8.795 (+65%) | extracted VCO |
+| vco_reach_high | ≥ 72 | MHz | 161.98 (+125%) | 89.31 (+24%) | 242.88 (+237%) | extracted VCO |
+| vco_reach_low | ≤ 56 | MHz | 42.50 (+24%) | 26.57 (+53%) | 46.19 (+18%) | extracted VCO |
+| vco_floor | ≥ 20 | MHz | 42.37 (+112%) | 26.57 (+33%) | 43.30 (+116%) | extracted VCO |
+| vco_startup | ≤ 500 | ns | 65.62 (+87%) | 100.09 (+80%) | 59.21 (+88%) | extracted VCO |
+| period_jitter (estimate) | ≤ 30 | ps | 11.87 (+60%) | 4.070 (+86%) | 29.54 (+1.5%, inside the estimate's spread) | extracted VCO |
+| pump_follower_stability | ≤ 20 | % | 0.033 | 0.000 | 0.070 | extracted VCO |
+| phase_offset | -1.5 to 1.5 | ns | -0.0549 (+96%, worst of 20) |  |  | extracted VCO |
+| locked_supply | ≤ 200 | uA | 92.93 (+54%) |  |  | extracted VCO |
+| powerdown_supply | ≤ 2 | uA |  |  | 0.3835 (+81%) | extracted VCO |
+| lock_detect_bench | 0 | failures | 0 |  |  | RTL around the model |
+| lock_detect_reset | 0 | unknown outputs | 0 |  |  | RTL in Icarus |
+| lock_detect_routing | 0 | violations | 0 |  |  | ORFS flow |
+| lock_detect_setup | ≥ 0 | ns | 30.10 (worst of slow and fast) |  |  | ORFS flow |
+| lock_detect_hold | ≥ 0 | ns | 0.110 (worst of slow and fast) |  |  | ORFS flow |
 
-The model's sampled phase margin is 45.18, 46.21 and 43.54 deg; the row is the continuous-time margin (*Design review*, case R2). In the transistor lock runs the lock detector, as RTL in Icarus through ngspice's d_cosim, asserted lock 16.545 us after en at every corner, at the end of the second good 4 us window. The relock bench found the lock voltage at 0.680, 0.354 and 0.911 V. In the run of commit 4e15fd3 the models configuration gave SIGNOFF PASS (spec 20 of 20 rows in 2847 s, faults 3 of 3 in 551 s), with the stretch row period_jitter missed at fast as a note, and the VCO's own configuration (`signoff run signoff/vco.toml`) gave SIGNOFF PASS: DRC clean, LVS match, 161.1 fF of extracted wiring, area 1799.5 um^2, and f at 0.2 V of 162.01, 89.32 and 242.92 MHz at typical, slow and fast (row at least 72 MHz).
+The model's sampled phase margin is 45.18, 46.21 and 43.54 deg; the row is the continuous-time margin (*Design review*, case R2). The model's lock-time row is the worst of 16 reference start phases; the transistor lock times lie inside the model's range at typical and slow and 0.90 us above it at fast (record *Loop model*). In the transistor lock runs the lock detector, as RTL in Icarus through ngspice's d_cosim, asserted lock 16.545 us after en at every corner, at the end of the second good 4 us window. The relock bench found the lock voltage at 0.680, 0.354 and 0.911 V, and the relock from 20 mV below it settles in 2.318, 3.069 and 1.817 us (record *Relock from below the lock voltage*, `make relock-below`). In the run of commit 8bc6d1a the models configuration gave SIGNOFF PASS (spec 20 of 20 rows in 5282 s, faults 3 of 3 in 899 s), and the VCO's own configuration (`signoff run signoff/vco.toml`) gave SIGNOFF PASS: DRC clean, LVS match, area 1799.5 um^2, with its row of f at 0.2 V at least 72 MHz. The whole run took 103.2 minutes and 567 CPU minutes (record *CI time*).
 
-Four planted faults, each a patch that signoff applies to a copy. All four were caught in the run of commit 4e15fd3 (the models configuration's faults check, 3 of 3, and the VCO's own):
+Four planted faults, each a patch that signoff applies to a copy. All four were caught in the run of commit 8bc6d1a (the models configuration's faults check, 3 of 3, and the VCO's own):
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -53,7 +53,7 @@ Four planted faults, each a patch that signoff applies to a copy. All four were 
 | `vco_layout_open_capacitor` | one ring node's capacitor left unconnected in the layout script | LVS in the VCO's configuration |
 | `lock_detect_narrow_counter` | the lock detector's fdiv counter six bits wide, so 96 edges read as 32 | lock_detect_bench (case fdiv_three_times) |
 
-Not met, and listed in `signoff/pending`: the CI time (each lock run takes 41 to 52 minutes on one core against 15, and CI 64 to 72 minutes on 8 cores against 30, 64.3 in the run of commit 4e15fd3; record *Lock run tolerances*), the follower's range, which does not reach VDD - 0.25 V at the fast corner, and the period jitter estimate at the fast corner, 30.33 ps against the 30 ps stretch row.
+Not met, and listed in `signoff/pending`: the CI time (103.2 minutes on 8 cores and 567 CPU minutes against 30 and 190, each lock run 77 to 87 CPU minutes against 15; record *CI time*), the follower's range, which does not reach VDD - 0.25 V at the fast corner, and the period jitter estimate at the fast corner, 29.54 ps against the 30 ps stretch row with a margin far inside the estimate's own spread (record *Period jitter estimate*). Also listed: the four circuit and layout repairs of the design review's cases E5, E6, E10 and E11, and the specification's later work (the programmable divider and the filter pre-charge), not built yet.
 
 ![Lock from enable at typical](doc/lock_typical.png)
 
