@@ -239,6 +239,32 @@ module lock_detect_tb;
              $sformatf("%0d edges a window, %s in %.0f us, expected low", edges_per_window, seen, 6 * WindowNs / 1000));
   endtask
 
+  // Lock, then ref skewed about fdiv in a pattern of period ref edges for five windows
+  task automatic skew_case(input string name, input int period, input string pattern);
+    real start, lock_time;
+    string note;
+    restart(1'b0, 3'd0);
+    start = $realtime;
+    wait_lock(start, RunNs, lock_time);
+    if (lock_time < 0) report(name, 1'b0, "no lock before the skew started");
+    else begin
+      #(WindowNs);
+      skew_offset = fdiv_skew;
+      skew_period = period;
+      @(posedge ref_ideal);
+      #(RefPeriod / 4) use_skewed = 1'b1;
+      lock_dropped = 1'b0;
+      #(5 * WindowNs);
+      note = "kept";
+      if (lock_dropped) note = "dropped";
+      report(name, !lock_dropped && lock === 1'b1,
+             $sformatf("lock %s over 5 windows, ref %.1f ns %s fdiv (loop skew %.2f ns)",
+                       note, SkewNs, pattern, skew_offset));
+      use_skewed = 1'b0;
+      skew_period = 2;
+    end
+  endtask
+
   // CASES
   initial begin
     real start, lock_time, settle_time, bound, unlock_time;
@@ -291,23 +317,7 @@ module lock_detect_tb;
     run_without_lock("fdiv_stopped");
 
     // Reference edges alternating early and late about fdiv
-    restart(1'b0, 3'd0);
-    start = $realtime;
-    wait_lock(start, RunNs, lock_time);
-    if (lock_time < 0) report("ref_alternating", 1'b0, "no lock before the skew started");
-    else begin
-      #(WindowNs);
-      skew_offset = fdiv_skew;
-      @(posedge ref_ideal);
-      #(RefPeriod / 4) use_skewed = 1'b1;
-      lock_dropped = 1'b0;
-      #(5 * WindowNs);
-      note = "kept";
-      if (lock_dropped) note = "dropped";
-      report("ref_alternating", !lock_dropped && lock === 1'b1,
-             $sformatf("lock %s over 5 windows, ref %.1f ns either side of fdiv (loop skew %.2f ns)",
-                       note, SkewNs, skew_offset));
-    end
+    skew_case("ref_alternating", 2, "either side of");
 
     // Directed window counts
     directed_count("fdiv_30_edges", 30);
@@ -358,26 +368,7 @@ module lock_detect_tb;
     end
 
     // Reference edges early, late, late about fdiv, a period that does not divide 32
-    restart(1'b0, 3'd0);
-    start = $realtime;
-    wait_lock(start, RunNs, lock_time);
-    if (lock_time < 0) report("ref_skew_period_three", 1'b0, "no lock before the skew started");
-    else begin
-      #(WindowNs);
-      skew_offset = fdiv_skew;
-      skew_period = 3;
-      @(posedge ref_ideal);
-      #(RefPeriod / 4) use_skewed = 1'b1;
-      lock_dropped = 1'b0;
-      #(5 * WindowNs);
-      note = "kept";
-      if (lock_dropped) note = "dropped";
-      report("ref_skew_period_three", !lock_dropped && lock === 1'b1,
-             $sformatf("lock %s over 5 windows, ref %.1f ns early, late, late about fdiv (loop skew %.2f ns)",
-                       note, SkewNs, skew_offset));
-      use_skewed = 1'b0;
-      skew_period = 2;
-    end
+    skew_case("ref_skew_period_three", 3, "early, late, late about");
 
     // fdiv above four times ref, as at the start of a cold fast run: the watchdog fires with
     // the reference running, which must never set lock
