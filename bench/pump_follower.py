@@ -128,17 +128,20 @@ def main():
     require_span(data, 0.0, len(centres) * SEGMENT, path)
     time, out, dummy = data["time"], data["v(out)"], data["dummy"]
 
+    # A level outside the range prints no figures, so an end row that misses its figure fails
+    ends = {1: "low_end", len(centres) - 1: "high_end"}
     for index, centre in enumerate(centres[1:], start=1):
-        tag = f"level_{round(centre * 1000)}mv"
+        tags = [f"level_{round(centre * 1000)}mv"] + ([ends[index]] if index in ends else [])
         try:
             result = segment(time, out, dummy, index, centre)
         except NotFollowing as reason:
             print(f"# {centre:.3f} V lies outside the follower's range at {corner.name}: {reason}")
             continue
-        print(f"{tag}_overshoot_pct = {result['overshoot_pct']:.3f}")
-        print(f"{tag}_settle_ns = {result['settle_ns']:.4g}")
-        print(f"{tag}_offset_mv = {result['offset_mv']:.4g}")
-        print(f"{tag}_step_gain = {result['step_gain']:.4g}")
+        for tag in tags:
+            print(f"{tag}_overshoot_pct = {result['overshoot_pct']:.3f}")
+            print(f"{tag}_settle_ns = {result['settle_ns']:.4g}")
+            print(f"{tag}_offset_mv = {result['offset_mv']:.4g}")
+            print(f"{tag}_step_gain = {result['step_gain']:.4g}")
 
     print(f"vlock_v = {locked:.4f}")
     try:

@@ -6,7 +6,7 @@ import numpy as np
 from angleclock.waveform import WaveformError, read_wrdata
 
 LOW_EDGE = 0.25  # V, bottom of the headroom range
-TOP_MARGIN = 0.3  # V below the supply, top of the headroom range
+TOP_MARGIN = 0.25  # V below the supply, top of the headroom range
 
 
 def main():
