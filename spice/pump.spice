@@ -58,8 +58,9 @@ xfinm dummy dummy ftail ftail sg13_lv_pmos w=32u l=1u ng=8 as=6.8p ad=5.44p ps=4
 xfmd fmir fmir vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror load
 xfmo dummy fmir vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror load
 xfntail fntail nbias vss vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ two NMOS units, about 10 uA without a cascode
-xfninp pmir out fntail vss sg13_lv_nmos w=32u l=1u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u $ 0.16 uA/sq, weak inversion for a low Vgs at the bottom of its range
+xfninp fncut out fntail vss sg13_lv_nmos w=32u l=1u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u $ 0.16 uA/sq, weak inversion for a low Vgs at the bottom of its range
 xfninm dummy dummy fntail vss sg13_lv_nmos w=32u l=1u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u $ 0.16 uA/sq, weak inversion for a low Vgs at the bottom of its range
+xfncut fncut enb pmir pmir sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ own well, cuts the input device's leak from the held mirror at en low
 xfpmd pmir pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ mirror load, 0.31 uA/sq for a low Vsg
 xfpmo dummy pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ mirror load, 0.31 uA/sq for a low Vsg
 xcdummy dummy vss cap_cmim w=18u l=18u $ 0.5 pF, dominant pole and charge reservoir for the switch edges
