@@ -151,7 +151,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - The pump netlist's comments on the reference's current density, the follower device's size and the short PMOS length do not match the sizes.
      - Minor
      - Correct them.
-     - Open. A circuit repair not yet made, listed in ``signoff/pending``.
+     - Corrected: the PMOS unit's 1.25 uA/sq, the cascode bias diode narrower than a quarter unit, and the short switch L for a small gate charge and drop. A reading of the netlist, with no run.
    * - E11
      - The NMOS mirror that sets the PMOS starving current is drawn outside the matched mirror row, with its cut device in its source.
      - Minor

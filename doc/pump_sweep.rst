@@ -1,22 +1,26 @@
 Pump sweep
 ==========
 
-The charge pump copies the bias block's current into a 3x PMOS source and a 3x NMOS sink, both cascoded, with the mirror units held near 0.1 V of drain voltage. Its current is meant to follow the process, about 1.4x of typical at the fast corner and 0.7x at the slow one, because the loop's phase-margin plan counts on that. The headroom rule of the design review (case R7) therefore holds each current to its own corner's value: the source and the sink must each stay within 10% of that corner's current over vctrl from 0.25 V to VDD - 0.3 V.
+The charge pump copies the bias block's current into a 3x PMOS source and a 3x NMOS sink, both cascoded, with the mirror units held near 0.1 V of drain voltage. Its current is meant to follow the process, about 1.4x of typical at the fast corner and 0.7x at the slow one, because the loop's phase-margin plan counts on that. Each current must therefore stay within 10% of its own corner's current, taken at the middle of the range, over vctrl from 0.25 V to VDD - 0.25 V. The top of that range is where the VCO may reach 56 MHz, the lock point with a divide ratio of 7 (*Design review*, cases R7 and F3).
 
-The pump_sweep testbench sweeps the output from 0 V to the supply in 10 mV steps, with the source alone on one pump copy and the sink alone on the other, and takes both currents at the middle of the range.
+The pump_sweep testbench sweeps the output from 0 V to the supply in 10 mV steps, with the source alone on one pump copy and the sink alone on the other, and takes both currents at the middle of the range (VDD / 2).
 
 Runs
 ----
 
-The three corners were run with the same bench as ``make pump-sweep``, one ngspice process each:
+Each corner and crossing was one ngspice process, on commit 63295b0:
 
 .. code-block:: sh
 
    signoff sim signoff/angleclock.toml pump_sweep --corner typical -j 1 --out build/pump_sweep_typical
    signoff sim signoff/angleclock.toml pump_sweep --corner slow -j 1 --out build/pump_sweep_slow
    signoff sim signoff/angleclock.toml pump_sweep --corner fast -j 1 --out build/pump_sweep_fast
+   signoff sim crossings/angleclock.toml pump_sweep --corner ss_hot_bcs -j 1 --out build/pump_sweep_ss_hot_bcs
+   signoff sim crossings/angleclock.toml pump_sweep --corner ff_cold -j 1 --out build/pump_sweep_ff_cold
+   signoff sim crossings/angleclock.toml pump_sweep --corner ff_hot_low -j 1 --out build/pump_sweep_ff_hot_low
+   signoff sim crossings/angleclock.toml pump_sweep --corner ss_cold_bcs -j 1 --out build/pump_sweep_ss_cold_bcs
 
-They ran on a copy of the working tree of commit 4f5ed22, with no change. The bench instantiates the bias block and two pump copies only, all schematic netlists, so the extracted VCO plays no part in it. Each run took about 1.3 CPU seconds and exited 0. These are the same runs from which ``sizing/corners.py`` takes Icp in the record *Loop gain at the corners*.
+The bench instantiates the bias block and two pump copies only, all schematic netlists, so the extracted VCO plays no part in it. Each run took a few CPU seconds and exited 0. ``make pump-sweep`` repeats the three corners.
 
 In the sweep each pump copy has one side switched on and the other steered into the dummy branch. The follower cannot carry a whole source or sink current, so dummy is not held at out in this sweep. Only the active side's current into out is read.
 
@@ -34,152 +38,122 @@ Results
      - Largest sink deviation (%)
      - Source against sink (%)
    * - typical (tt, 1.2 V, 27 C)
-     - 0.575
+     - 0.600
      - 15.26
-     - 1.01 at 0.90 V
-     - 14.89
-     - 5.36 at 0.25 V
-     - +2.47
+     - 2.033 at 0.95 V
+     - 14.92
+     - 5.515 at 0.25 V
+     - +2.28
    * - slow (ss, 1.08 V, -40 C, wcs)
-     - 0.515
+     - 0.540
      - 10.37
-     - 0.65 at 0.78 V
-     - 10.39
-     - 4.52 at 0.25 V
-     - -0.24
+     - 1.066 at 0.83 V
+     - 10.4
+     - 4.595 at 0.25 V
+     - -0.33
    * - fast (ff, 1.32 V, 105 C, bcs)
-     - 0.635
-     - 21.02
-     - 2.18 at 1.02 V
-     - 20.32
-     - 5.87 at 0.25 V
-     - +3.44
+     - 0.660
+     - 21.01
+     - 5.313 at 1.07 V
+     - 20.36
+     - 6.055 at 0.25 V
+     - +3.21
+   * - ss_hot_bcs (ss, 1.08 V, 105 C, bcs)
+     - 0.540
+     - 13.58
+     - 3.805 at 0.83 V
+     - 13.4
+     - 4.232 at 0.25 V
+     - +1.38
+   * - ff_cold (ff, 1.32 V, -40 C, bcs)
+     - 0.660
+     - 20.36
+     - 1.911 at 1.07 V
+     - 19.72
+     - 6.673 at 0.25 V
+     - +3.21
+   * - ff_hot_low (ff, 1.08 V, 105 C, bcs)
+     - 0.540
+     - 15.85
+     - 3.508 at 0.83 V
+     - 15.24
+     - 4.581 at 0.25 V
+     - +4.04
+   * - ss_cold_bcs (ss, 1.08 V, -40 C, bcs)
+     - 0.540
+     - 12.33
+     - 1.188 at 0.83 V
+     - 12.41
+     - 4.137 at 0.25 V
+     - -0.64
 
-Both currents stay within 10% of their own corner's current at every corner, so the rule of case R7 is met. The largest deviation is the sink's at 0.25 V, where the sink stack has the least headroom, and it is 5.9% at the fast corner. The source's deviation is largest at the top of the range. The currents scale as intended, 0.68x of typical at the slow corner and 1.38x at the fast one for the source.
+Both currents stay within 10% of their own corner's current from 0.25 V to VDD - 0.25 V at every corner and crossing. The largest deviation is the sink's at 0.25 V at ff_cold, 6.67%, where the sink stack has the least headroom. The source's deviation is largest at the top of the range, 5.31% at 1.07 V at the fast corner. The currents scale as intended, 0.68x of typical at the slow corner and 1.38x at the fast one for the source.
 
-The pump current against vctrl, as each run's post-script prints it (every 50 mV; every 100 mV here, with the range's lower edge at 0.25 V). Both columns are magnitudes: the source's current into out and the sink's current out of out.
+The currents at both ends of the range and at its middle, from the same runs (magnitudes, in uA):
 
 .. list-table::
    :header-rows: 1
 
-   * - vctrl (V)
-     - typical source (uA)
-     - typical sink (uA)
-     - slow source (uA)
-     - slow sink (uA)
-     - fast source (uA)
-     - fast sink (uA)
-   * - 0.00
-     - 15.278
-     - -0.000
-     - 10.386
-     - -0.000
-     - 21.049
-     - -0.004
-   * - 0.10
-     - 15.276
-     - 11.478
-     - 10.383
-     - 8.914
-     - 21.047
-     - 13.142
-   * - 0.20
-     - 15.274
-     - 13.861
-     - 10.381
-     - 9.753
-     - 21.045
-     - 18.359
-   * - 0.25
-     - 15.273
-     - 14.093
-     - 10.379
-     - 9.925
-     - 21.044
-     - 19.126
-   * - 0.30
-     - 15.272
-     - 14.266
-     - 10.378
-     - 10.077
-     - 21.043
-     - 19.444
-   * - 0.40
-     - 15.269
-     - 14.557
-     - 10.375
-     - 10.301
-     - 21.041
-     - 19.787
-   * - 0.50
-     - 15.265
-     - 14.781
-     - 10.371
-     - 10.389
-     - 21.035
-     - 20.047
-   * - 0.60
-     - 15.256
-     - 14.916
-     - 10.364
-     - 10.417
-     - 21.024
-     - 20.257
-   * - 0.70
-     - 15.235
-     - 14.969
-     - 10.343
-     - 10.436
-     - 21.004
-     - 20.414
-   * - 0.80
-     - 15.194
-     - 14.993
-     - 10.288
-     - 10.452
-     - 20.972
-     - 20.506
-   * - 0.90
-     - 15.105
-     - 15.010
-     - 10.046
-     - 10.467
-     - 20.916
-     - 20.547
-   * - 1.00
-     - 14.399
-     - 15.026
-     - 7.142
-     - 10.480
-     - 20.692
-     - 20.569
-   * - 1.10
-     - 10.243
-     - 15.040
-     - above the supply
-     - above the supply
-     - 19.156
-     - 20.585
-   * - 1.20
-     - -0.000
-     - 15.053
-     - above the supply
-     - above the supply
-     - 13.809
-     - 20.600
-   * - 1.30
-     - above the supply
-     - above the supply
-     - above the supply
-     - above the supply
-     - 2.891
-     - 20.615
+   * - Corner
+     - Source at 0.25 V
+     - Sink at 0.25 V
+     - Source at VDD / 2
+     - Sink at VDD / 2
+     - Source at VDD - 0.25 V
+     - Sink at VDD - 0.25 V
+   * - typical
+     - 15.27
+     - 14.09
+     - 15.26
+     - 14.92
+     - 14.95
+     - 15.02
+   * - slow
+     - 10.38
+     - 9.92
+     - 10.37
+     - 10.40
+     - 10.26
+     - 10.46
+   * - fast
+     - 21.04
+     - 19.13
+     - 21.01
+     - 20.36
+     - 19.90
+     - 20.58
+   * - ss_hot_bcs
+     - 13.60
+     - 12.83
+     - 13.58
+     - 13.40
+     - 13.07
+     - 13.47
+   * - ff_cold
+     - 20.39
+     - 18.41
+     - 20.36
+     - 19.72
+     - 19.97
+     - 19.90
+   * - ff_hot_low
+     - 15.88
+     - 14.54
+     - 15.85
+     - 15.24
+     - 15.30
+     - 15.36
+   * - ss_cold_bcs
+     - 12.35
+     - 11.90
+     - 12.33
+     - 12.41
+     - 12.19
+     - 12.48
 
-Above VDD - 0.3 V the source falls off, steeply within about 0.2 V of the supply. The sink is 4.5 to 5.9% under its middle value at 0.25 V and falls steeply below 0.2 V. At the lock points of the record *Loop gain at the corners* (0.684, 0.355 and 0.918 V from ``vco_tune``) both currents are on their flat parts.
+Above VDD - 0.25 V the source falls off, steeply within about 0.2 V of the supply, and below 0.25 V the sink does the same. The source runs 2.3% above the sink at typical and 3.2% above it at fast. This static mismatch is part of what the offset testbench measures, and its figures are in the design note *Pump charge injection at switch edges*.
 
-The currents and deviations equal, to the printed digits, those of the runs of the same bench on commit 1c8a062. The pump has since gained the NMOS-input half of its dummy follower, and the sweep's figures did not move. Against the first-cut pump (commit d7c0dc1) the source is unchanged within 0.03 uA. The sink is 0.5 uA lower at typical and 0.8 uA lower at fast. The sink's cascode bias leg runs at a quarter current from a 0.6u/2u diode, and the source runs 2.5% above the sink at typical and 3.4% above it at fast, where the first cut had it 0.5% to 0.9% below. This static mismatch is part of what the offset testbench measures, and its figures are in the design note *Pump charge injection at switch edges*.
-
-The same testbench at the four crossings of supply, temperature and passives is in the record *Crossings*, rerun on this pump.
+The follower that holds dummy at out over the same range is described in the note *Pump follower out of range at the top of the pump's range*. Its change barely moved these figures. The same commands on the pump of commit 8b6dbcb, with the range's top already moved to VDD - 0.25 V, gave every deviation within 0.005 percentage points of the values above.
 
 Not covered
 -----------

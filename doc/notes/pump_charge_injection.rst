@@ -45,6 +45,8 @@ The pump's running supply rose from 11.3 to 27.0 uA at typical, because both sou
 Follower stability
 ------------------
 
+This section describes the follower as it was first built, with 2.5 uA tails. Its tails now take 10 uA, and its figures at both ends of the pump's range are in the note *Pump follower out of range at the top of the pump's range*.
+
 The follower is a single stage with its dominant pole at dummy. The pump_follower testbench shows its stability in the time domain on the closed circuit. Both switches are idle, out is held by a source through 1 kOhm, and the source steps out by 20 mV up and back down, with 1 ns edges, at eight levels from 0.25 to 1.02 V. The figures are the overshoot of dummy, its settling time to 2% of its own step, dummy minus out at rest, and the step in dummy over the step in out.
 
 The figures below were made on commit 1c8a062, with ``spice/`` equal to it, by ``signoff sim CONFIG pump_follower --corner typical`` (then slow, fast). CONFIG was a copy of ``signoff/angleclock.toml`` with the pump_follower bench entry added. The project's configuration now lists the bench, so ``signoff sim signoff/angleclock.toml pump_follower --corner typical`` repeats the run.
