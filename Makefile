@@ -4,7 +4,7 @@ SIM := signoff sim signoff/angleclock.toml
 RECORD := signoff sim records/angleclock.toml
 JOBS ?= 2
 
-.PHONY: test pytest signoff lock lock-en-pulse model-en-pulse lock-detect-mutants vco-pushing offset-budget pump-sweep vco-mismatch relock-start relock-below crossings tables sizing clean
+.PHONY: test pytest signoff lock lock-en-pulse model-en-pulse lock-detect-mutants vco-pushing offset-budget pump-sweep vco-mismatch vco-mismatch-crossing relock-start relock-below crossings tables sizing clean
 
 # The lock detector RTL, run by the transistor lock bench through d_cosim. Icarus defaults to a
 # 1 s timescale, which rounds every SPICE event to time zero, so 1 ns/1 ps is given here.
@@ -76,6 +76,12 @@ vco-mismatch: $(DEPENDENCIES) layout
 	$(SIM) vco_tune --corner typical --samples 20 -j $(JOBS) --out build/vco_mismatch
 	$(PYTHON) -m angleclock.spread build/vco_mismatch/spec/vco_tune f_min_mhz f_ctrl_low_mhz f_ctrl_high_mhz f_max_mhz > build/vco_mismatch/spread.csv
 	cat build/vco_mismatch/spread.csv
+
+# f at 0 V and at VDD - 0.25 V over the same 20 seeds at ff, 1.08 V, 105 C, outside CI
+vco-mismatch-crossing: $(DEPENDENCIES) layout
+	signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low --samples 20 -j $(JOBS) --out build/vco_mismatch_crossing
+	$(PYTHON) -m angleclock.spread build/vco_mismatch_crossing/spec/vco_ends f_ctrl_zero_mhz f_ctrl_high_mhz > build/vco_mismatch_crossing/spread.csv
+	cat build/vco_mismatch_crossing/spread.csv
 
 # Relock with its first ref edge moved by 2 ns and 20 ns either way, at typical, outside CI
 relock-start: $(DEPENDENCIES) layout

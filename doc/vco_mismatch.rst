@@ -186,8 +186,111 @@ Reading
 - The floor's mean minus three sigma is 37.42 MHz, also arithmetic, against at least 20 MHz.
 - The mean of the seeds sits 0.53 MHz below the nominal run's floor (41.835 against 42.365 MHz).
 
+Crossing ff_hot_low
+-------------------
+
+The figure nearest its limit over the corners and crossings is f with control 0.25 V below the supply at ff, 1.08 V, 105 C (crossing ff_hot_low, bcs passives), where the floor reference and the still conducting control PMOS add up (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*). The full ``vco_tune`` bench costs about 10 CPU minutes a seed there, so a short bench, ``vco_ends`` in ``crossings/angleclock.toml``, measures only the two figures that this needs. It has the loads of ``vco_tune`` (kit buffers on en and clk, the divider on clk) and holds control at 0 V for 0.5 us, then at VDD - 0.25 V for 0.7 us, reading f over the last 0.35 us and 0.5 us of each step. It prints f_ctrl_zero_mhz, which the divider's speed margin needs, and f_ctrl_high_mhz, the figure of the row vco_reach_low.
+
+.. code-block:: sh
+
+   make vco-mismatch-crossing JOBS=1
+
+It runs ``signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low --samples 20 -j 1 --out build/vco_mismatch_crossing`` (seeds 1 to 20) and writes ``build/vco_mismatch_crossing/spread.csv`` with ``python3 -m angleclock.spread``. The run below gave the same commands by hand on the working tree of this change, with the floor resistor at 136 um (71 kOhm) and the extracted layout of that tree. The 20 runs took about 23 minutes on one core, about 1.1 CPU minutes a seed. A nominal run of the same bench (``signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low``) gave f_ctrl_zero_mhz 223.57 and f_ctrl_high_mhz 47.062.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least (MHz)
+     - Mean (MHz)
+     - Greatest (MHz)
+     - Sigma (MHz)
+     - Sigma / mean
+   * - f_ctrl_zero_mhz (f with control at 0 V)
+     - 218.344
+     - 224.742
+     - 229.687
+     - 3.216
+     - 1.43%
+   * - f_ctrl_high_mhz (f with control 0.25 V below the supply, at most 56 MHz)
+     - 43.376
+     - 47.243
+     - 51.659
+     - 2.263
+     - 4.79%
+
+The worst seed is seed 4, 51.659 MHz, 4.34 MHz (7.8%) inside the specification's 56 MHz and inside the 53 MHz that *Design review*, case E5, asks of the worst of 20 seeds. The mean plus three sigma is 54.03 MHz, which is arithmetic and not a run. The relative spread here (4.8%) is wider than at typical (3.5%), because the control leg's subthreshold current, which mismatch moves most, makes up a larger share of the current at this crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - f_ctrl_zero_mhz
+     - f_ctrl_high_mhz
+   * - 1
+     - 221.071
+     - 43.376
+   * - 2
+     - 226.099
+     - 48.044
+   * - 3
+     - 218.344
+     - 44.926
+   * - 4
+     - 229.687
+     - 51.659
+   * - 5
+     - 220.919
+     - 43.722
+   * - 6
+     - 222.788
+     - 47.631
+   * - 7
+     - 227.060
+     - 48.698
+   * - 8
+     - 227.141
+     - 47.315
+   * - 9
+     - 226.340
+     - 49.164
+   * - 10
+     - 224.930
+     - 48.447
+   * - 11
+     - 226.183
+     - 46.993
+   * - 12
+     - 225.845
+     - 47.930
+   * - 13
+     - 226.323
+     - 48.490
+   * - 14
+     - 222.526
+     - 45.168
+   * - 15
+     - 226.627
+     - 49.104
+   * - 16
+     - 225.468
+     - 46.797
+   * - 17
+     - 222.019
+     - 45.513
+   * - 18
+     - 228.000
+     - 47.678
+   * - 19
+     - 228.673
+     - 50.553
+   * - 20
+     - 218.798
+     - 43.657
+
 Not run
 -------
 
-- Mismatch was run at typical only. The slow corner, where the nominal floor is lowest (26.56 MHz in the README, section Results) and so nearest the floor row, and the fast corner, where f with control 0.25 V below the supply is nearest the reach_low row, were not run with mismatch. Mismatch of the size seen here (sigma 1.47 MHz at typical) has not been shown at those corners.
-- Mismatch was not run at the crossings.
+- The typical run above was made with the floor resistor at 126 um (66 kOhm). It was not repeated with the 136 um (71 kOhm) resistor.
+- The slow corner, where the nominal floor is lowest and so nearest the floor row, and the fast corner were not run with mismatch.
+- Of the crossings, only ff_hot_low was run with mismatch, and only with the short ``vco_ends`` bench.

@@ -12,7 +12,7 @@ XMc nbias vctrl csrc vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u
 * FLOOR REFERENCE
 * The floor current is an NMOS Vgs over an rppd. A PMOS floor leg with its gate held low spread
 * the floor frequency 2.6x over the corners, this reference spreads it about 1.5x
-XRr rtop vss vss rppd w=0.5u l=126u b=0 $ 66 kOhm, a floor that stays above 22 MHz at the slow corner once extracted
+XRr rtop vss vss rppd w=0.5u l=136u b=0 $ 71 kOhm, holds f at VDD - 0.25 V at ff 1.08 V 105 C under 56 MHz over mismatch, floor still above 22 MHz at slow
 XM1r d1 rtop vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ its Vgs is the reference, W/L 1 balances Vth against mobility over temperature
 XM2r pf d1 rtop vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short, since it sits in a power-down leakage path
 XM3r d1 pf vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 with the diode
@@ -28,9 +28,9 @@ XMnd nbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36
 XMnpd nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull to rail
 
 * PMOS MIRROR
-* The cut switch keeps the long NMOS out of the power-down leakage path
-XMnm pbias nbias pcut vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ same as the diode
-XMncut pcut en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short, wide, little drop
+* The cut switch sits in the drain, so the mirror's source is on vss like every device it matches
+XMncut pbias en pcut vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short, wide, its drop only eats drain headroom
+XMnm pcut nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ same as the diode
 XMpd pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 1:1 with every starving PMOS
 XMppu pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull to rail
 
