@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector (L1). After the first cut, the changed plan (self-biased floor reference, steered pump with a dummy follower, filter resized to the measured Kvco, layout, CI budget) was read again by one reviewer, with the first cut's measured figures in hand (cases D1 to D8). The built loop was then read by three reviewers, one on the netlists and the layout, one on the benches and measurement code and one on the model and the detector (cases E1 to E13). The R, L and D cases were worked by reading and arithmetic, with no simulation, and the E cases also with the project's pytest and Icarus benches and scratch copies of the detector RTL. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Every part that a case names is built, except the circuit and layout repairs of E5, E6, E10 and E11, which are open.
+The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector (L1). After the first cut, the changed plan (self-biased floor reference, steered pump with a dummy follower, filter resized to the measured Kvco, layout, CI budget) was read again by one reviewer, with the first cut's measured figures in hand (cases D1 to D8). The built loop was then read by three reviewers, one on the netlists and the layout, one on the benches and measurement code and one on the model and the detector (cases E1 to E13). The R, L and D cases were worked by reading and arithmetic, with no simulation, and the E cases also with the project's pytest and Icarus benches and scratch copies of the detector RTL. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Every part that a case names is built, except the circuit repairs of E6 and E10, which are open.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - At ff, 1.08 V, 105 C, f(VDD - 0.25 V) is 51.74 MHz, and the mismatch spread puts about 1% of dice over the 56 MHz row.
      - Serious
      - Lengthen the floor resistor until the worst of 20 seeds at that crossing is at or below 53 MHz.
-     - Open. A circuit repair not yet made, listed in ``signoff/pending``.
+     - The floor resistor went from 126 um to 136 um. ``make vco-mismatch-crossing`` gave 51.66 MHz at the worst of 20 seeds at ff_hot_low (record *VCO mismatch spread*, section Crossing ff_hot_low), and the slow floor and lock point hold (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*).
    * - E6
      - The filter was sized on a chord of the VCO table (152.9 MHz/V) while the slope at lock is 166.7 MHz/V, so the loop runs at 262 kHz and damping 0.741.
      - Minor
@@ -156,7 +156,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - The NMOS mirror that sets the PMOS starving current is drawn outside the matched mirror row, with its cut device in its source.
      - Minor
      - Move it into the row with its cut device in its drain.
-     - Open. A layout repair not yet made, listed in ``signoff/pending``.
+     - XMnm is drawn in the NMOS mirror row with its cut switch in its drain. ``signoff run signoff/vco.toml`` (LVS, DRC and the row at every corner) and ``vco_tune`` at the three corners (note *PMOS starving mirror drawn outside the matched row*).
    * - E12
      - The detector's note said that a running reference never looks stopped, but with fdiv above four times ref at a cold fast start the watchdog fires with ref running.
      - Minor

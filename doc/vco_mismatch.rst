@@ -195,7 +195,7 @@ The figure nearest its limit over the corners and crossings is f with control 0.
 
    make vco-mismatch-crossing JOBS=1
 
-It runs ``signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low --samples 20 -j 1 --out build/vco_mismatch_crossing`` (seeds 1 to 20) and writes ``build/vco_mismatch_crossing/spread.csv`` with ``python3 -m angleclock.spread``. The run below gave the same commands by hand on the working tree of this change, with the floor resistor at 136 um (71 kOhm) and the extracted layout of that tree. The 20 runs took about 23 minutes on one core, about 1.1 CPU minutes a seed. A nominal run of the same bench (``signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low``) gave f_ctrl_zero_mhz 223.57 and f_ctrl_high_mhz 47.062.
+It runs ``signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low --samples 20 -j 1 --out build/vco_mismatch_crossing`` (seeds 1 to 20) and writes ``build/vco_mismatch_crossing/spread.csv`` with ``python3 -m angleclock.spread``. The run below gave the same commands by hand on the tree of commit 125b316, with the floor resistor at 136 um (71 kOhm) and the extracted layout of that tree, in which XMnm was still drawn beside the ring. The 20 runs took about 23 minutes on one core, about 1.1 CPU minutes a seed. A nominal run of the same bench (``signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low``) gave f_ctrl_zero_mhz 223.57 and f_ctrl_high_mhz 47.062.
 
 .. list-table::
    :header-rows: 1
@@ -294,3 +294,4 @@ Not run
 - The typical run above was made with the floor resistor at 126 um (66 kOhm). It was not repeated with the 136 um (71 kOhm) resistor.
 - The slow corner, where the nominal floor is lowest and so nearest the floor row, and the fast corner were not run with mismatch.
 - Of the crossings, only ff_hot_low was run with mismatch, and only with the short ``vco_ends`` bench.
+- The crossing run was not repeated after XMnm moved into the NMOS mirror row.

@@ -217,10 +217,20 @@ def stage_labels(cell, plan, x=0.0):
     label(cell, "Metal2", "pbias", x + 0.3, plan.pbias_y)
 
 
+def pmos_set_leg(sizes, plan):
+    """Where the drain of the NMOS that sets the PMOS starving current leaves its cell."""
+    mns = mos("nmos", *sizes["Mnm"])
+    drains = [strip for index, strip in enumerate(mns.strips) if index % 2]
+    if len(drains) > 1:
+        raise ValueError("the PMOS set mirror must have a single drain strip")
+    return plan.x0 + (drains[0][0] + drains[0][2]) / 2, plan.nmos_y + mns.active[3] / 2
+
+
 def mirror_cell(sizes, plan, role):
-    """A copy of the stage's starving pair, drawn as the mirror diodes (role "diode") or as dummies."""
+    """A copy of the stage's starving pair, drawn as the mirror diodes (role "diode"), as dummies, or
+    as the NMOS that sets the PMOS starving current beside a dummy PMOS (role "pmos_set")."""
     mps = mos("pmos", *sizes["Mpd" if role == "diode" else "Mps"])
-    mns = mos("nmos", *sizes["Mnd" if role == "diode" else "Mns"])
+    mns = mos("nmos", *sizes[{"diode": "Mnd", "pmos_set": "Mnm"}.get(role, "Mns")])
     x0, width, height = plan.x0, plan.width, plan.height
     cell = gdstk.Cell(f"mirror_{role}")
     rail_taps(cell, width, height)
@@ -233,11 +243,19 @@ def mirror_cell(sizes, plan, role):
     # NMOS: sources to vss, the first drain down to the gate contact
     top_n = plan.nmos_y + mns.active[3]
     for index, strip in enumerate(mns.strips):
-        if index % 2 == 0 or not diode:
+        if index % 2 == 0 or role == "dummy":
             rect(cell, "Metal1", x0 + strip[0], RAIL - 0.01, x0 + strip[2], plan.nmos_y + 0.01)
-    mirror_gate(cell, mns, x0, plan.nmos_y, plan.nbias_y, "Metal2" if diode else "Metal1")
+    mirror_gate(cell, mns, x0, plan.nmos_y, plan.nbias_y, "Metal1" if role == "dummy" else "Metal2")
     drains_n = [strip for index, strip in enumerate(mns.strips) if index % 2]
-    rect(cell, "Metal1", x0 + drains_n[0][0], plan.nbias_y, x0 + drains_n[0][2], plan.nmos_y + 0.01)
+    if role == "pmos_set":
+        # The drain leaves on Metal3 from mid-height, clear of the bias and enable rails
+        leg = pmos_set_leg(sizes, plan)
+        via(cell, "Metal1", "Metal3", *leg)
+        patch(cell, "Metal1", *leg, 0.29, 0.36)
+        patch(cell, "Metal2", *leg, 0.29, 0.52)
+        drains_n = []
+    else:
+        rect(cell, "Metal1", x0 + drains_n[0][0], plan.nbias_y, x0 + drains_n[0][2], plan.nmos_y + 0.01)
     if len(drains_n) > 1:
         top_bar = top_n + 0.3
         for strip in drains_n:

@@ -6,7 +6,7 @@ import gdstk
 
 import kit
 from kit import label, mos, patch, pcell, place, rect, um, via
-from stage import RAIL, TRACK_PITCH, hold_cell, mirror_cell, rail_taps, stage_cell, stage_plan
+from stage import RAIL, TRACK_PITCH, hold_cell, mirror_cell, pmos_set_leg, rail_taps, stage_cell, stage_plan
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "spice" / "vco.spice"
@@ -25,7 +25,7 @@ ORDER = [2, 1, 3, 5, 4]
 # Devices beside the ring, the buffer's input first, so that n4 stays short
 RIGHT_BLOCK = [
     "XMb1n", "XMb1p", "XMb2n", "XMb2p", "XMb3n", "XMb3p",
-    "XMenn", "XMenp", "XMnpd", "XMppu", "XMnm", "XMncut", "XMcs", "XMc", "XMf", "XM4r", "XM3r",
+    "XMenn", "XMenp", "XMnpd", "XMppu", "XMncut", "XMcs", "XMc", "XMf", "XM4r", "XM3r",
     "XMpur", "XM2r", "XM1r", "XMsr", "XMpdr",
 ]
 RESISTORS = ["XRc", "XRr"]
@@ -59,7 +59,7 @@ def sizes_of(netlist):
     holds = {netlist[name][1]: name for name in HOLDS}
     return {
         "Mps": size("XMps1"), "Mpi": size("XMpi1"), "Mni": size("XMni1"), "Mns": size("XMns1"),
-        "Mpd": size("XMpd"), "Mnd": size("XMnd"),
+        "Mpd": size("XMpd"), "Mnd": size("XMnd"), "Mnm": size("XMnm"),
         "Mhn": size(holds["sg13_lv_nmos"]), "Mhp": size(holds["sg13_lv_pmos"]),
         "Cm": (um(capacitor["w"]), um(capacitor["l"])),
     }
@@ -229,7 +229,8 @@ def build(netlist_path=NETLIST, output=OUTPUT):
     tracks = Tracks()
 
     # MIRROR ROWS AND RING
-    # dummy, diodes, five stages, dummy: the starving devices sit in line with their diodes
+    # dummy, diodes, five stages, the NMOS that sets the PMOS starving current, dummy: every NMOS
+    # mirror device sits in line with its diode
     dummy = mirror_cell(sizes, plan, "dummy")
     top.add(gdstk.Reference(dummy, (0, 0)))
     top.add(gdstk.Reference(mirror_cell(sizes, plan, "diode"), (plan.width, 0)))
@@ -238,6 +239,10 @@ def build(netlist_path=NETLIST, output=OUTPUT):
         stages[number] = (slot + 2) * plan.width
         top.add(gdstk.Reference(stage, (stages[number], 0)))
     x = (len(ORDER) + 2) * plan.width
+    top.add(gdstk.Reference(mirror_cell(sizes, plan, "pmos_set"), (x, 0)))
+    leg_x, leg_y = pmos_set_leg(sizes, plan)
+    tracks.leg(netlist["XMnm"][0][0], x + leg_x, leg_y)
+    x += plan.width
     top.add(gdstk.Reference(dummy, (x, 0)))
     x += plan.width
     for number, left in stages.items():

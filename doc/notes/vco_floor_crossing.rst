@@ -5,4 +5,4 @@ With the floor resistor at 126 um (66 kOhm), ``vco_tune`` at the crossing ff_hot
 
 The fix lowers the floor current. The floor resistor is now 136 um (71 kOhm), which moves every point of the tuning curve near the supply down by about the same fraction. The control leg is untouched, so f at 0.2 V and the gain at the lock point stay close to their values.
 
-At ff_hot_low the nominal figure fell to 47.06 MHz and the worst of 20 seeds is 51.66 MHz, inside the 53 MHz that case E5 asks for (record *VCO mismatch spread*, section Crossing ff_hot_low).
+At ff_hot_low, on commit 125b316, the nominal figure fell to 47.06 MHz and the worst of 20 seeds is 51.66 MHz, inside the 53 MHz that case E5 asks for (record *VCO mismatch spread*, section Crossing ff_hot_low).

@@ -15,7 +15,7 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-The VCO core with its bias and buffer is drawn (`layout/vco.py`, 110.06 um by 16.35 um, 1799 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. Every figure is from `.ci/run` in a clean clone of commit 8bc6d1a on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
+The VCO core with its bias and buffer is drawn (`layout/vco.py`, 117.95 um by 16.35 um, 1928.5 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. Every figure is from `.ci/run` in a clean clone of commit 8bc6d1a on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
 
 | Row | Limit | Unit | typical | slow | fast | From |
 |---|---|---|---|---|---|---|
