@@ -9,6 +9,9 @@ from .waveform import WaveformError, read_wrdata
 VCO_POINTS = 12  # 0 V to the supply in VDD/11, the vco_tune grid
 VCO_DWELL = 0.11e-6  # a step settles within 0.05% in 30 ns at the fast corner
 VCO_SETTLE = 0.03e-6
+SLOPE_SPAN = 0.02  # V either side of the lock point
+SLOPE_POINTS = 5
+SLOPE_HOLD = 3  # dwells on the first point, since the ring starts there and not at 0 V
 PUMP_STEP = 0.02  # V
 PFD_PERIOD = 125e-9
 PFD_CYCLES = 4
@@ -28,12 +31,12 @@ class RingStart:
     early_rise: float   # en rising to an fdiv edge that came before any clk edge, s, or -1 for none
 
 
-def vco_deck(volts, dwell=VCO_DWELL):
-    """VCO with its loop load, control stepped through volts after a first point held twice as long.
+def vco_deck(volts, dwell=VCO_DWELL, hold=2, output="model_vco.wrdata"):
+    """VCO with its loop load, control stepped through volts after a first point held hold dwells.
 
-    The first point is 0 V, a discharged filter, so the run starts as the loop does from en.
+    In the table run the first point is 0 V, a discharged filter, so the run starts as the loop does from en.
     """
-    points = [volts[0], *volts]
+    points = [volts[0]] * (hold - 1) + list(volts)
     stop = len(points) * dwell
     return f"""
 vsup vdd 0 {{vdd}}
@@ -45,7 +48,7 @@ xen_buffer en en_source vdd_bench 0 sg13g2_buf_1
 xvco vctrl en clk vdd 0 vco
 {vlock.LOOP_LOADS}
 .tran 20p {stop:.4e} 0 {vlock.MAX_STEP}
-{ngspice.written(["v(clk)", "v(fdiv)", "v(en)"], "model_vco.wrdata")}
+{ngspice.written(["v(clk)", "v(fdiv)", "v(en)"], output)}
 """
 
 
@@ -107,9 +110,9 @@ def ring_start(time, en, clk, fdiv, vdd, stop):
 
 
 def lock_point(volts, hertz, target=pll.TARGET_HZ):
-    """V_lock on the straight lines between table points, and the slope there (Hz/V).
+    """V_lock on the straight lines between table points, and the slope of the segment holding it (Hz/V).
 
-    The slope is that of the segment holding V_lock, which is what the model's VCO uses.
+    The segment is a chord about VDD/11 wide, so it only places the slope run (slope_at_lock).
     """
     volts, hertz = np.asarray(volts, float), np.asarray(hertz, float)
     if volts.size < 2 or volts.shape != hertz.shape or np.any(np.diff(volts) <= 0):
@@ -122,6 +125,49 @@ def lock_point(volts, hertz, target=pll.TARGET_HZ):
     index = falling[0]
     slope = (hertz[index + 1] - hertz[index]) / (volts[index + 1] - volts[index])
     return float(volts[index] + (target - hertz[index]) / slope), float(slope)
+
+
+def vco_slope_points(corner, centre, span=SLOPE_SPAN, points=SLOPE_POINTS, dwell=VCO_DWELL):
+    """Control voltages across centre +- span and the VCO's frequencies there, loaded as in the loop."""
+    volts = centre + np.linspace(-span, span, points)
+    ngspice.run(corner, "model_vco_slope", vco_deck(volts, dwell, SLOPE_HOLD, "model_vco_slope.wrdata"))
+    data = read_wrdata(corner.folder / "model_vco_slope.wrdata", ["v(clk)", "v(fdiv)", "v(en)"])
+    hertz = np.array([settled_frequency(data["time"], data["v(clk)"], corner.vdd / 2,
+                                        (index + SLOPE_HOLD - 1) * dwell + VCO_SETTLE, (index + SLOPE_HOLD) * dwell)
+                      for index in range(points)])
+    return volts, hertz
+
+
+def slope_at_lock(volts, hertz, target=pll.TARGET_HZ):
+    """V_lock and the slope there (Hz/V) from a parabola through points that bracket target.
+
+    The parabola's slope at V_lock is the least-squares slope of the curve over a window centred
+    there, so points 20 mV either side of a chord's estimate give the slope over +-20 mV at lock.
+    """
+    volts, hertz = np.asarray(volts, float), np.asarray(hertz, float)
+    if volts.size < 3 or volts.shape != hertz.shape or np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the slope run needs three or more points in rising control")
+    if np.any(np.diff(hertz) >= 0):
+        raise measure.MeasureError("the VCO's frequency does not fall through every point of the slope run")
+    if not hertz[0] > target > hertz[-1]:
+        raise measure.MeasureError(f"the slope run gives {hertz[0] / 1e6:.2f} to {hertz[-1] / 1e6:.2f} MHz over "
+                                   f"{volts[0]:.3f} to {volts[-1]:.3f} V, which misses {target / 1e6:.0f} MHz")
+    centre = volts.mean()
+    fit = np.polyfit(volts - centre, hertz - target, 2)
+    roots = [root.real for root in np.roots(fit)
+             if abs(root.imag) < 1e-12 and volts[0] <= root.real + centre <= volts[-1]]
+    if len(roots) != 1:
+        raise measure.MeasureError(f"the parabola through the slope run meets {target / 1e6:.0f} MHz "
+                                   f"{len(roots)} times inside it, not once")
+    return float(roots[0] + centre), float(np.polyval(np.polyder(fit), roots[0]))
+
+
+def merged_table(volts, hertz, fine_volts, fine_hertz):
+    """The VCO table with the slope run's points in place of the table points inside their span."""
+    outside = (volts < fine_volts[0]) | (volts > fine_volts[-1])
+    merged_volts = np.concatenate([volts[outside], fine_volts])
+    order = np.argsort(merged_volts)
+    return merged_volts[order], np.concatenate([hertz[outside], fine_hertz])[order]
 
 
 # PUMP
@@ -346,7 +392,10 @@ class LoopBlocks:
     vco_hertz: np.ndarray
     start: RingStart
     locked: float           # V_lock, V
-    kvco: float             # Hz/V at V_lock
+    kvco: float             # Hz/V at V_lock, fitted over +-20 mV
+    chord: float            # Hz/V of the table segment that holds V_lock
+    slope_volts: np.ndarray
+    slope_hertz: np.ndarray
     pump_volts: np.ndarray
     source: np.ndarray
     sink: np.ndarray
@@ -386,11 +435,14 @@ class LoopBlocks:
 
 def loop_blocks(corner):
     """Every block run that the loop model takes its parameters from, at the corner."""
-    vco_volts, vco_hertz, start = vco_table(corner)
-    locked, kvco = lock_point(vco_volts, vco_hertz)
+    table_volts, table_hertz, start = vco_table(corner)
+    estimate, chord = lock_point(table_volts, table_hertz)
+    slope_volts, slope_hertz = vco_slope_points(corner, estimate)
+    locked, kvco = slope_at_lock(slope_volts, slope_hertz)
+    vco_volts, vco_hertz = merged_table(table_volts, table_hertz, slope_volts, slope_hertz)
     pump_volts, source, sink = pump_currents(corner)
     up_width, down_width = reset_delay(corner, locked)
     r1, c1, c2 = filter_values(corner, locked)
     c1_discharge, c2_discharge = discharge_times(corner, locked)
-    return LoopBlocks(vco_volts, vco_hertz, start, locked, kvco, pump_volts, source, sink, up_width, down_width,
-                      r1, c1, c2, c1_discharge, c2_discharge)
+    return LoopBlocks(vco_volts, vco_hertz, start, locked, kvco, chord, slope_volts, slope_hertz, pump_volts, source,
+                      sink, up_width, down_width, r1, c1, c2, c1_discharge, c2_discharge)

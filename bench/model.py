@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import resource
 from pathlib import Path
 
@@ -62,6 +63,8 @@ def main():
 
     for number, (volts, hertz) in enumerate(zip(runs.vco_volts, runs.vco_hertz)):
         print(f"# vco point {number}: {volts:.4f} V, {hertz / 1e6:.3f} MHz")
+    for volts, hertz in zip(runs.slope_volts, runs.slope_hertz):
+        print(f"# vco slope point: {volts:.4f} V, {hertz / 1e6:.3f} MHz")
     print(f"# CPU: block runs {block_seconds:.1f} s, {PHASES} model runs {model_seconds:.1f} s")
     print(f"lock_time_us = {worst * 1e6:.4f}")
     print(f"lock_time_fastest_us = {min(lock_times.values()) * 1e6:.4f}")
@@ -70,6 +73,7 @@ def main():
     print(f"slewing_end_fastest_us = {min(slew_ends.values()) * 1e6:.4f}")
     print(f"vlock_v = {runs.locked:.4f}")
     print(f"kvco_mhz_per_v = {runs.kvco / 1e6:.2f}")
+    print(f"kvco_chord_mhz_per_v = {runs.chord / 1e6:.2f}")
     print(f"source_ua = {runs.source_lock * 1e6:.3f}")
     print(f"sink_ua = {runs.sink_lock * 1e6:.3f}")
     print(f"r1_kohm = {runs.r1 / 1e3:.4f}")
@@ -83,6 +87,8 @@ def main():
     print(f"model_ring_delay_ns = {runs.ring_delay * 1e9:.3f}")
     print(f"c1_discharge_ns = {runs.c1_discharge * 1e9:.2f}")
     print(f"c2_discharge_ns = {runs.c2_discharge * 1e9:.2f}")
+    print(f"icp_ua = {runs.icp * 1e6:.3f}")
+    print(f"fn_khz = {loop.natural_frequency(runs.icp, runs.kvco, runs.c1) / (2 * math.pi) / 1e3:.2f}")
     print(f"damping = {loop.damping(runs.icp, runs.kvco, runs.r1, runs.c1):.4f}")
     print(f"crossover_khz = {crossover / 1e3:.2f}")
     print(f"phase_margin_deg = {margin:.3f}")

@@ -57,6 +57,55 @@ def test_lock_point_refuses_a_table_out_of_order():
         blocks.lock_point(np.array([1.2, 0.6, 0.0]), np.array([40e6, 60e6, 80e6]))
 
 
+def curved_vco(volts):
+    # 64 MHz at 0.68 V with a slope of -166.7 MHz/V there, and curvature like the ring's
+    return 64e6 - 166.7e6 * (volts - 0.68) + 300e6 * (volts - 0.68) ** 2
+
+
+def test_slope_at_lock_of_a_curved_table():
+    volts = 0.684 + np.linspace(-0.02, 0.02, 5)
+    locked, slope = blocks.slope_at_lock(volts, curved_vco(volts))
+    assert locked == pytest.approx(0.68, abs=1e-9)
+    assert slope == pytest.approx(-166.7e6, rel=1e-9)
+
+
+def test_slope_at_lock_is_not_the_chord():
+    # The chord over 0.6 to 0.8 V of the same curve reads 6.3% low
+    volts = 0.684 + np.linspace(-0.02, 0.02, 5)
+    _, slope = blocks.slope_at_lock(volts, curved_vco(volts))
+    _, chord = blocks.lock_point(np.array([0.6, 0.8]), curved_vco(np.array([0.6, 0.8])))
+    assert abs(chord) < 0.95 * abs(slope)
+
+
+def test_slope_at_lock_that_misses_the_target_fails():
+    volts = 0.75 + np.linspace(-0.02, 0.02, 5)
+    with pytest.raises(MeasureError, match="misses 64 MHz"):
+        blocks.slope_at_lock(volts, curved_vco(volts))
+
+
+def test_slope_at_lock_refuses_a_rising_point():
+    volts = 0.68 + np.linspace(-0.02, 0.02, 5)
+    hertz = curved_vco(volts)
+    hertz[3] = hertz[1]
+    with pytest.raises(MeasureError, match="does not fall"):
+        blocks.slope_at_lock(volts, hertz)
+
+
+def test_slope_at_lock_refuses_too_few_points():
+    with pytest.raises(MeasureError, match="three or more"):
+        blocks.slope_at_lock(np.array([0.66, 0.70]), np.array([67e6, 60e6]))
+
+
+def test_merged_table_replaces_the_points_inside_the_slope_run():
+    volts = np.linspace(0, 1.2, 12)
+    hertz = 160e6 - 140e6 * volts
+    fine = np.array([0.636, 0.646, 0.656, 0.666, 0.676])
+    merged_volts, merged_hertz = blocks.merged_table(volts, hertz, fine, np.full(5, 70e6))
+    assert list(merged_volts) == pytest.approx(sorted([*np.delete(volts, 6), *fine]))
+    assert np.all(np.diff(merged_volts) > 0)
+    assert list(merged_hertz[6:11]) == [70e6] * 5
+
+
 def test_pulse_widths_of_both_polarities():
     time = np.linspace(0, 100e-9, 100001)
     high = ((time > 20e-9) & (time < 20.3e-9)) | ((time > 60e-9) & (time < 60.5e-9))
@@ -150,9 +199,10 @@ def test_ring_start_with_en_twice_fails():
 
 def blockset(fdiv_delay, edges, f0):
     volts = np.linspace(0, 1.2, 12)
+    fine = 0.68 + np.linspace(-0.02, 0.02, 5)
     return blocks.LoopBlocks(volts, np.linspace(f0, 40e6, 12), blocks.RingStart(50e-9, fdiv_delay, edges, -1.0), 0.68, -150e6,
-                             volts, np.full(12, 15e-6), np.full(12, 15e-6), 0.4e-9, 0.4e-9, 7.7e3, 116e-12, 11.6e-12,
-                             300e-9, 40e-9)
+                             -140e6, fine, 64e6 - 150e6 * (fine - 0.68), volts, np.full(12, 15e-6), np.full(12, 15e-6),
+                             0.4e-9, 0.4e-9, 7.7e3, 116e-12, 11.6e-12, 300e-9, 40e-9)
 
 
 def test_model_ring_delay_lands_the_first_fdiv_edge():
