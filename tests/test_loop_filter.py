@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FILTER_NETLIST = ROOT / "spice" / "loop_filter.spice"
-TOLERANCE = 0.03
+TOLERANCE = 0.01  # keeps fn within 0.5% and damping within 1.5% of the design point
 
 
 def load(name):
