@@ -289,3 +289,15 @@ def test_check_catches_factor_of_two(tmp_path):
         path = write_filter(tmp_path / "loop_filter.spice", *built)
         with pytest.raises(AssertionError, match="Holladay gives"):
             check_filter(path, loop.KVCO_HZ_PER_V)
+
+
+def test_check_catches_filter_sized_on_the_chord(tmp_path):
+    # The chord of the VCO table at typical read 9.6% under the slope at lock
+    path = write_filter(tmp_path / "loop_filter.spice", *loop.holladay(0.904 * loop.KVCO_HZ_PER_V))
+    with pytest.raises(AssertionError, match="Holladay gives"):
+        check_filter(path, loop.KVCO_HZ_PER_V)
+
+
+def test_check_accepts_half_a_percent(tmp_path):
+    path = write_filter(tmp_path / "loop_filter.spice", *loop.holladay(1.005 * loop.KVCO_HZ_PER_V))
+    check_filter(path, loop.KVCO_HZ_PER_V)

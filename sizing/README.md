@@ -11,7 +11,7 @@ python3 sizing/size.py      # under 1 s
 
 `tables.py` needs `ngspice` on the path and the kit under `$PDK_ROOT/ihp-sg13g2` . Every run writes its deck in a temporary folder, and only the CSV files in `tables/` are kept. Each starts with a line naming its generator, so regenerate them rather than editing them. The stage geometry sits in `STAGE` at the top of `tables.py`, and the tables must be regenerated when the ring's devices change.
 
-`size.py` prints every size with its basis. `loop.py` holds the loop constants and the Holladay filter, with |Kvco| in Hz/V as measured at the typical lock point. `KVCO_HZ_PER_V` is copied from the vco_tune figure kvco_mhz_per_v at typical, and `tests/test_loop_filter.py` then checks that `spice/loop_filter.spice` matches it within 3%.
+`size.py` prints every size with its basis. `loop.py` holds the loop constants and the Holladay filter, with |Kvco| in Hz/V as measured at the typical lock point. `KVCO_HZ_PER_V` is copied from the model bench's figure kvco_mhz_per_v at typical, the slope of f(vctrl) fitted over 20 mV either side of the lock point, and `tests/test_loop_filter.py` then checks that `spice/loop_filter.spice` matches it within 1%. To resize, copy the new figure in, run `python3 sizing/size.py`, and take its R1 segment length and cap_cmim side into the netlist.
 
 ## Notes
 
