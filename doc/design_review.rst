@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector (L1). After the first cut, the changed plan (self-biased floor reference, steered pump with a dummy follower, filter resized to the measured Kvco, layout, CI budget) was read again by one reviewer, with the first cut's measured figures in hand (cases D1 to D8). The built loop was then read by three reviewers, one on the netlists and the layout, one on the benches and measurement code and one on the model and the detector (cases E1 to E13). The R, L and D cases were worked by reading and arithmetic, with no simulation, and the E cases also with the project's pytest and Icarus benches and scratch copies of the detector RTL. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Every part that a case names is built, except the circuit and layout repairs of E5, E6, E10 and E11, which are open.
+The plan in *ANGLECLOCK architecture* was read against the specification by reviewers who had no part in it, and a second reading added one case on the lock detector (L1). After the first cut, the changed plan (self-biased floor reference, steered pump with a dummy follower, filter resized to the measured Kvco, layout, CI budget) was read again by one reviewer, with the first cut's measured figures in hand (cases D1 to D8). The built loop was then read by three reviewers, one on the netlists and the layout, one on the benches and measurement code and one on the model and the detector (cases E1 to E13). The R, L and D cases were worked by reading and arithmetic, with no simulation, and the E cases also with the project's pytest and Icarus benches and scratch copies of the detector RTL. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Every part that a case names is built, except the circuit and layout repairs of E5, E10 and E11, which are open.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - The filter was sized on a chord of the VCO table (152.9 MHz/V) while the slope at lock is 166.7 MHz/V, so the loop runs at 262 kHz and damping 0.741.
      - Minor
      - Resize by the Holladay procedure on the slope at the typical lock point, and take that slope in the linearized loop.
-     - Open. A circuit repair not yet made, listed in ``signoff/pending``.
+     - The model's block runs fit the slope over 20 mV either side of each corner's lock point (169.14 MHz/V at typical), and the filter is resized on it (R1 7.00 kOhm, C1 128.5 pF, C2 12.85 pF). The model bench prints fn_khz = 250.84 and damping = 0.7094 at typical (record *Loop model*, note *Loop filter sized on a chord of the VCO table*).
    * - E7
      - The jitter estimate's spread between corners was taken to come from the slope method's lower limit, and the shared bias noise was added as if independent.
      - Minor

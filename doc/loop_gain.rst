@@ -3,6 +3,85 @@ Loop gain at the corners
 
 The filter is sized by the Holladay procedure at the typical lock point, so the loop at the other corners is judged by q = Icp \|Kvco\| R1^2 C1 / N, normalised to typical. The budget holds q between 0.85 and 1.5 at every corner, where the continuous-time phase margin is 51 deg or more and the sampled margin 44 deg or more (*ANGLECLOCK architecture*, Budgets, Phase margin). The specification's phase-margin row (at least 45 deg) is taken on the loop model's linearized loop (record *Loop model*), so the margins below are a record from the transistor benches and not that row. The model bench, from its own block runs, gives the same margins within 0.03 deg.
 
+Filter on the slope at lock
+---------------------------
+
+The filter is now sized by the Holladay procedure at 169.14 MHz/V, the slope of f(vctrl) fitted over 20 mV either side of the typical lock point by the model bench's block runs (Icp 15 uA, N 8, fn 250 kHz, damping 0.707, C2 = C1/10). It was first sized at 152.9 MHz/V, the chord of ``vco_tune`` across the lock point, which ran the loop at 263.8 kHz and damping 0.746 (*Design review*, case E6, and note *Loop filter sized on a chord of the VCO table*).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Cells
+     - Typical value
+   * - R1
+     - 3 rppd, w=1u l=8.815u b=0, in series
+     - 7.00 kOhm
+   * - C1
+     - 30 cap_cmim, 53.39 um square, in parallel
+     - 128.5 pF
+   * - C2
+     - 3 cap_cmim of the same cell
+     - 12.85 pF
+
+Each cap_cmim cell holds 4.28 pF, under the kit's 8 pF limit. ``sizing/loop.py`` holds the slope as ``KVCO_HZ_PER_V``, ``python3 sizing/size.py`` prints the cells for it, and ``tests/test_loop_filter.py`` holds the netlist within 1% of the Holladay values, which keeps fn within 0.5% and damping within 1.5% of the design point. When the VCO changes, the model bench's kvco_mhz_per_v at typical is copied into ``sizing/loop.py`` and the filter is resized if the test then fails.
+
+The model bench gave these figures on commit 70e4823 (``signoff sim signoff/angleclock.toml model --corner CORNER --out build/sim_model_CORNER``). R1 and C1 are the bench's own AC readings, and Icp and \|Kvco\| are taken at each corner's own V_lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_lock (V)
+     - \|Kvco\| fitted (MHz/V)
+     - Icp (uA)
+     - R1 (kOhm)
+     - C1 (pF)
+     - q / q(typical)
+     - fn (kHz)
+     - Damping
+     - Phase margin (deg)
+     - Sampled margin (deg)
+   * - typical
+     - 0.680
+     - 169.14
+     - 15.10
+     - 7.004
+     - 128.5
+     - 1.000
+     - 250.8
+     - 0.709
+     - 53.2
+     - 45.2
+   * - slow
+     - 0.354
+     - 162.82
+     - 10.30
+     - 7.625
+     - 141.3
+     - 0.855
+     - 193.8
+     - 0.656
+     - 51.4
+     - 45.5
+   * - fast
+     - 0.911
+     - 170.56
+     - 20.73
+     - 6.405
+     - 115.7
+     - 1.042
+     - 311.0
+     - 0.724
+     - 53.6
+     - 43.6
+
+The fitted slope is flatter across the corners than the chord (162.8 to 170.6 MHz/V against 152.9 to 176.5), so q now falls to 0.855 at the slow corner, at the bottom of the 0.85 to 1.5 band, and rises only to 1.042 at fast. The continuous-time margin is 51.4 deg or more at every corner. The sampled margin at fast stays at 43.6 deg.
+
+The relock bench on the same commit settled in 2.5754 us at typical and 3.3262 us at slow, against 2.3254 and 3.0762 us on the chord filter, with the larger C1 (record *Loop model*, section Relock). It was not rerun at the fast corner.
+
+The sections below were run on the chord filter (R1 7.75 kOhm, C1 116.2 pF, C2 11.6 pF) and are kept as its record. ``sizing/corners.py`` still reads the chord of ``vco_tune``, so its table is not the loop gain at lock.
+
 Method
 ------
 

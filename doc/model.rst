@@ -45,7 +45,8 @@ Block runs
 
 Every bench that uses the model makes its own block runs through ``angleclock/blocks.py``, at its own corner:
 
-- VCO: twelve control steps from 0 V to the supply (VDD/11 apart, the ``vco_tune`` grid), 0.11 us each, with the divider and the clk pin's load, as in the lock-voltage search. The frequency of each step is read from 30 ns after it to its end, and the first step (0 V) is held for two steps. V_lock lies on the straight line between the two points that bracket 64 MHz, and Kvco is that segment's slope, which is what the model's VCO uses.
+- VCO: twelve control steps from 0 V to the supply (VDD/11 apart, the ``vco_tune`` grid), 0.11 us each, with the divider and the clk pin's load, as in the lock-voltage search. The frequency of each step is read from 30 ns after it to its end, and the first step (0 V) is held for two steps. The straight line between the two points that bracket 64 MHz gives a first estimate of V_lock. Its slope is a chord, 10% under the slope at lock at typical, so it only places the slope run (note *Loop filter sized on a chord of the VCO table*).
+- VCO slope: a second run of the same deck with five control points 10 mV apart around that estimate, the first held for three steps while the ring starts. A parabola through the five points gives V_lock and \|Kvco\|, its slope there, which is the least-squares slope of f(vctrl) over 20 mV either side of V_lock. The five points replace the table points inside their span, so the model's VCO has that slope near lock.
 - Ring and divider start: the same run, whose en rises through a kit buffer with vctrl at 0 V. It gives the delay from en to the first clk edge, to the first fdiv edge that a clk edge raised, and the count of clk edges up to that one. The TSPC divider leaves reset with its output high at every corner, which gives an fdiv edge about 2 ns after en, before any clk edge, and that delay is kept too (note *Divider's fdiv edge out of reset*). The model's ring runs at the table's f(0) from its first edge, while the circuit's first periods are slower as its bias settles, so the model's start delay is the first clocked fdiv edge less that many periods at f(0). The model's first clocked fdiv edge then lands on the circuit's own.
 - Discharge: ``loop_filter`` with both capacitors set to V_lock by ``.ic`` and en falling through a kit buffer. Each node's time constant is the time in which it falls to 1/e of its start.
 - Pump: a DC sweep of the source and sink currents from 0 V to the supply in 20 mV steps (the deck of ``pump_sweep``). A backward leakage at a rail (11 nA at the fast corner) is taken as zero, and more than 2% of the pump current backwards fails the bench.
@@ -57,18 +58,18 @@ The relock bench builds its VCO table from the points of its own lock-voltage se
 Linearized loop
 ---------------
 
-``model/loop.py`` takes the same parameters. Icp is the mean of the source and sink currents at V_lock, and \|Kvco\| is the slope above. The continuous-time phase margin, which the specification's phase-margin row holds, is that of Icp/(2 pi) Z(s) 2 pi Kvco / (N s). The sampled margin takes the PFD's hold as a delay of half a reference period at the same crossover (*Design review of the plan*, R2). The damping is R1 C1 wn / 2 with wn^2 = Icp \|Kvco\| / (N C1), as in the Holladay sizing.
+``model/loop.py`` takes the same parameters. Icp is the mean of the source and sink currents at V_lock, and \|Kvco\| is the fitted slope at that corner's own V_lock. The continuous-time phase margin, which the specification's phase-margin row holds, is that of Icp/(2 pi) Z(s) 2 pi Kvco / (N s). The sampled margin takes the PFD's hold as a delay of half a reference period at the same crossover (*Design review of the plan*, R2). The damping is R1 C1 wn / 2 with wn^2 = Icp \|Kvco\| / (N C1), as in the Holladay sizing, and the bench prints fn = wn / (2 pi) as fn_khz.
 
 Runs
 ----
 
-The model bench's figures below ran on the working tree of branch model, at commit c02f6f8 for typical and fast, and for slow on the working tree whose model, bench and block-run code was then committed unchanged as 769c1e5. Every bench simulated the extracted drawn VCO and the schematic netlists of the other blocks:
+The model bench's figures below ran on commit 70e4823, with the filter sized on the slope at lock (R1 7.00 kOhm, C1 128.5 pF, C2 12.85 pF at typical). Every bench simulated the extracted drawn VCO and the schematic netlists of the other blocks:
 
 .. code-block:: sh
 
    signoff sim signoff/angleclock.toml model --corner CORNER --out build/sim_model_CORNER
 
-with CORNER each of typical, slow and fast, one at a time beside at most one other simulation of ours and those of three other workers on 8 cores. The CPU time is ``/usr/bin/time``'s user and system time of the whole command.
+with CORNER each of typical, slow and fast, beside at most one other simulation of ours and those of three other workers on 8 cores. Every run exited 0. The CPU time is ``/usr/bin/time``'s user and system time of the whole command.
 
 .. list-table::
    :header-rows: 1
@@ -78,24 +79,26 @@ with CORNER each of typical, slow and fast, one at a time beside at most one oth
      - Block runs (s)
      - 16 Icarus runs (s)
    * - typical
-     - 3.40
-     - 181.7
-     - 17.6
+     - 2.57
+     - 140.7
+     - 10.0
    * - slow
-     - 2.52
-     - 133.0
-     - 13.4
+     - 2.00
+     - 106.0
+     - 9.6
    * - fast
-     - 4.90
-     - 256.3
-     - 31.4
+     - 2.80
+     - 151.6
+     - 12.4
 
-The VCO table takes most of the block runs (about 174 s of 182 at typical, 120 of 133 at slow and 238 of 256 at fast, read from its files' times). The fast corner sits within 2% of the 5-minute budget in that run. A second run at fast on commit 8039ec6, with fewer simulations beside it, took 3.73 CPU minutes (197.9 s of block runs, 21.2 s of Icarus) and printed the same figures, so the CPU time moves by about a quarter with the machine's load, and a busy machine can take the fast corner over the budget. Before the changes of note *Model bench over its CPU budget*, the block runs alone took 11.1 CPU minutes at the fast corner on the same machine.
+The VCO table takes most of the block runs (about 101 s at typical, 65 at slow and 110 at fast, read from its files' times), and the slope run 31 to 34 s. In earlier runs on a busier machine the same bench took 3.40 to 4.90 CPU minutes without the slope run, so the CPU time moves by about a quarter with the machine's load. Before the changes of note *Model bench over its CPU budget*, the block runs alone took 11.1 CPU minutes at the fast corner.
+
+On the same commit, the ``lock_detect`` bench at typical, which makes the same block runs, printed failures = 0 in 2.28 CPU minutes, and ``filter_block`` at typical read C1 + C2 = 141.4 pF, C2 = 12.875 pF and R1 = 7.004 kOhm, with the filter cleared to 10 mV in 262 ns after en falls and 0.056 nA of leakage at VDD - 0.3 V.
 
 Lock from enable
 ----------------
 
-The lock-time row is the worst of 16 runs from en, whose first ref edge moves in steps of 7.8125 ns over one reference period (*Design review*, case E2). en rises at 100 ns. Phase 0 starts ref at 20 ns, as the transistor lock bench does, so its first edge after en comes 45 ns after en. The bench prints each phase's lock time and slewing end on a line starting with ``#``. The table compares the model's range with the transistor lock bench at each corner, taken from the signed-off run (the clean-clone ``.ci/run`` of commit 4e15fd3, README section Results, run L of the datasheet), which ran with the same phase as the model's phase 0.
+The lock-time row is the worst of 16 runs from en, whose first ref edge moves in steps of 7.8125 ns over one reference period (*Design review*, case E2). en rises at 100 ns. Phase 0 starts ref at 20 ns, as the transistor lock bench does, so its first edge after en comes 45 ns after en. The bench prints each phase's lock time and slewing end on a line starting with ``#``. The table compares the model's range with the transistor lock bench at each corner, taken from the signed-off run (the clean-clone ``.ci/run`` of commit 4e15fd3, README section Results, run L of the datasheet), which ran with the same phase as the model's phase 0. That transistor run used the filter sized on the chord (R1 7.75 kOhm, C1 116.2 pF), and the lock bench has not been run on the resized filter.
 
 .. list-table::
    :header-rows: 1
@@ -104,30 +107,26 @@ The lock-time row is the worst of 16 runs from en, whose first ref edge moves in
      - Model V_lock (V)
      - Model, 16 phases (us)
      - Model, phase 0 (us)
-     - Transistors (us)
-     - Transistors in the model's range
+     - Transistors, chord filter (us)
    * - typical
-     - 0.684
-     - 9.404 to 10.428
-     - 10.170
+     - 0.680
+     - 11.154 to 11.397
+     - 11.295
      - 10.1699
-     - yes
    * - slow
-     - 0.355
-     - 8.701 to 10.459
-     - 8.920
+     - 0.354
+     - 10.100 to 11.818
+     - 10.170
      - 10.4198
-     - yes
    * - fast
-     - 0.918
-     - 7.608 to 7.897
-     - 7.670
+     - 0.911
+     - 9.295 to 9.561
+     - 9.295
      - 8.7949
-     - no, 0.90 us above its top
 
-The model meets the specification's 25 us lock row and the 12 us stretch row at every corner, with 10.46 us at worst (slow). The spread at typical and slow is that of the read-out, the last exit from a ±0.5% band on 125 ns windows, which the last ringing peak crosses or misses according to the phase. At the slow corner the 16 lock times fall in two groups, 8.70 to 9.39 us and 10.12 to 10.46 us. The transistor runs are one sample each of such a spread. At typical the model's phase 0 settles in the same reference window as the transistors, at slow in the other group.
+The model meets the specification's 25 us lock row at every corner, and the 12 us stretch row with 11.82 us at worst (slow, 1.5% margin). The resized filter holds 10.6% more charge at V_lock, so slewing takes longer, and its loop at typical is 5% slower than the one that the chord filter gave with the slope of the circuit. On the chord filter the same bench code gave 9.279 to 10.178 us at typical (commit 504e64b, ``build/sim_model_typical_old``). The spread within a corner is that of the read-out, the last exit from a ±0.5% band on 125 ns windows, which the last ringing peak crosses or misses according to the phase.
 
-At the fast corner the model locks 0.9 us earlier than the transistors at every phase. The lock runs' frequency tables were not kept, so where the difference arises (slewing or settling) is not known yet. The error budget shows how to split a lock run once they are (record *Error budget*).
+Before the resize, the model's VCO followed the table's chord near lock, and the model locked 0.9 us earlier than the transistors at the fast corner at every phase. The fast corner's chord read 176.5 MHz/V against 170.6 MHz/V fitted at lock. Whether the slope in the model's table closes that gap is not known until the lock bench runs on the resized filter.
 
 Start from en
 -------------
@@ -191,6 +190,8 @@ After a 1 us pulse the filter is practically empty, and the model relocks 0.88 u
 Margins
 -------
 
+From the runs of section Runs (commit 70e4823):
+
 .. list-table::
    :header-rows: 1
 
@@ -198,51 +199,93 @@ Margins
      - typical
      - slow
      - fast
-   * - \|Kvco\| at V_lock (MHz/V)
-     - 152.9
-     - 163.0
-     - 176.5
-   * - Source, sink at V_lock (uA)
-     - 15.24, 14.96
-     - 10.38, 10.22
-     - 20.90, 20.55
+   * - \|Kvco\| fitted at V_lock, kvco_mhz_per_v (MHz/V)
+     - 169.14
+     - 162.82
+     - 170.56
+   * - Chord of the table, kvco_chord_mhz_per_v (MHz/V)
+     - 152.88
+     - 163.02
+     - 176.49
+   * - Icp, icp_ua (uA)
+     - 15.101
+     - 10.295
+     - 20.728
    * - R1 (kOhm)
-     - 7.748
-     - 8.436
-     - 7.085
+     - 7.004
+     - 7.625
+     - 6.405
    * - C1, C2 (pF)
-     - 116.19, 11.64
-     - 127.76, 12.80
-     - 104.63, 10.48
+     - 128.53, 12.88
+     - 141.33, 14.16
+     - 115.74, 11.59
    * - Reset delay, up and dn (ns)
      - 0.430, 0.397
      - 0.666, 0.609
-     - 0.325, 0.305
+     - 0.325, 0.304
+   * - fn, fn_khz (kHz)
+     - 250.84
+     - 193.80
+     - 310.99
    * - Damping
-     - 0.709
-     - 0.691
-     - 0.775
+     - 0.7094
+     - 0.6561
+     - 0.7243
    * - Crossover (kHz)
      - 355.4
-     - 284.2
-     - 499.1
+     - 262.0
+     - 446.4
    * - Phase margin (deg)
      - 53.18
-     - 52.60
-     - 54.77
+     - 51.41
+     - 53.60
    * - Sampled margin (deg)
      - 45.18
-     - 46.21
-     - 43.54
+     - 45.52
+     - 43.55
 
-The runs of commit c02f6f8 gave these figures again to the digits shown. The phase-margin row (at least 45 deg) is met at every corner. These margins agree within 0.03 deg with the earlier hand record (*Loop gain at the corners*), which took R1 and C1 from the kit equations rather than a simulation. The sampled margin is under 45 deg at the fast corner, as the design review expects. No row of the specification holds it.
+At typical fn and damping lie 0.34% above the design point of 250 kHz and 0.707, the ratio of the measured 15.10 uA to the sizing's 15 uA. The phase-margin row (at least 45 deg) is met at every corner. q = Icp \|Kvco\| R1^2 C1 / N is 0.855 of typical at slow and 1.042 at fast, so the slow corner sits at the bottom of the 0.85 to 1.5 band of the budget (record *Loop gain at the corners*). The sampled margin is under 45 deg at the fast corner, as the design review expects. No row of the specification holds it.
+
+With the chord filter and the chord in the linearized loop, the same margins read 53.18, 52.60 and 54.77 deg (runs of commit c02f6f8). The same bench code on the chord filter, with the fitted slope, gave fn 263.82 kHz, damping 0.7461 and a margin of 54.15 deg at typical (commit 504e64b, ``build/sim_model_typical_old``).
 
 Relock
 ------
 
-The figures in this section are from the runs of commit f758906 with the model added, when the model stepped every 0.1 ns. The relock bench was not rerun after the 1 ns step, which moved the averaged frequency of any reference period by at most 0.05% in the lock runs above. Its start from ``first_fdiv_edge_s`` is otherwise unchanged.
+The relock bench runs the model after its transistor run, from the same start: both filter nodes at V_lock + 20 mV, the first fdiv edge at the pre-run's first edge, and the first ref edge there too (no shift in these runs). Both settling times are read by ``angleclock.pll.settling``. The bench builds its model's VCO table from its own lock-voltage search, with points 40 mV apart around V_lock, so the slope run of the other benches does not enter it.
 
-The relock bench runs the model after its transistor run, from the same start: both filter nodes at V_lock + 20 mV, the first fdiv edge at the pre-run's first edge, and the first ref edge there too (no shift in these runs). Both settling times are read by ``angleclock.pll.settling``.
+On the resized filter the bench ran at typical and slow on commit 70e4823 (``signoff sim signoff/angleclock.toml relock --corner CORNER --out build/sim_relock_CORNER``), in 10.6 and 8.9 CPU minutes, and both runs exited 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_lock (V)
+     - first_pulse_ns (ns)
+     - Transistors, settle_us (us)
+     - Model, model_settle_us (us)
+     - model_error_pct (%)
+     - ripple_mv (mV)
+     - dummy_error_mv (mV)
+   * - typical
+     - 0.6799
+     - 0.445
+     - 2.5754
+     - 2.4504
+     - 4.855
+     - 0.259
+     - 0.372
+   * - slow
+     - 0.3544
+     - 0.730
+     - 3.3262
+     - 3.3261
+     - 0.002
+     - 0.876
+     - 6.019
+
+The larger C1 slows the relock by 0.25 us at both corners against the chord filter (2.3254 and 3.0762 us). The slow corner keeps 0.67 us of margin to the specification's 4 us, and the agreement row (20%) is met. At typical the model settles one reference window earlier than the transistors. The fast corner was not rerun on the resized filter.
+
+The figures below are from the chord filter, in the runs of commit f758906 with the model added, when the model stepped every 0.1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -273,12 +316,12 @@ The specification's agreement row (20%) is met at every corner. settle_us moves 
 Planted fault
 -------------
 
-``tests/faults/loop_filter_r1_segment_skipped.patch`` wires the third R1 segment from the first segment's end, so R1 falls to two thirds. We ran the model bench on a patched copy of the tree of commit f758906 with the model added, when its lock time was one phase:
+``tests/faults/loop_filter_r1_segment_skipped.patch`` wires the third R1 segment from the first segment's end, so R1 falls to two thirds. The patch was made again for the resized filter, whose segment lines changed. We ran the model bench on a copy of commit 29acef8 (``git archive``, with the built ``build/gds/vco.gds``) with the patch applied:
 
 .. code-block:: sh
 
    patch -p1 < tests/faults/loop_filter_r1_segment_skipped.patch
-   signoff sim signoff/angleclock.toml model --corner CORNER -j 1 --out build/f_CORNER
+   signoff sim signoff/angleclock.toml model --corner CORNER --out build/fault_model_CORNER
 
 .. list-table::
    :header-rows: 1
@@ -287,29 +330,28 @@ Planted fault
      - R1 (kOhm)
      - Damping
      - Phase margin (deg)
-     - Lock time (us)
+     - Sampled margin (deg)
+     - Lock time, 16 phases (us)
    * - typical
-     - 5.165
+     - 4.669
      - 0.473
      - 41.92
-     - 12.80
-   * - slow
-     - 5.624
-     - 0.460
-     - 41.07
-     - 11.55
+     - 35.38
+     - 13.65
    * - fast
-     - 4.723
-     - 0.517
-     - 44.65
-     - 10.30
+     - 4.270
+     - 0.483
+     - 42.56
+     - 34.40
+     - 11.39
 
-The runs took 5.0, 3.5 and 6.1 CPU minutes. The phase-margin row misses at every corner, most clearly at typical and slow. The fault's ``[[fault]]`` entry names that row. The phase margin does not depend on the start or the reference phase, but the fault was not rerun on the 16-phase bench, so its lock times are of one phase.
+The runs took 2.15 and 2.49 CPU minutes and exited 1, with the phase-margin row missed at both corners. The slow corner was not run with the fault. The fault's ``[[fault]]`` entry names that row, and sign-off's own patching of it was not run.
 
 Not run
 -------
 
 - ``signoff run`` was not run on this tree, so the fault entry has not run through sign-off's own patching.
+- On the resized filter, the transistor lock bench, the relock bench at the fast corner, the ``model_en_pulse`` record and ``make crossings`` were not run. The sections Start from en (unchanged by the filter), En-low pulse and Crossings, except where named, hold figures of the chord filter.
 - The relock runs with the first ref edge shifted (``make relock-start``) were not repeated with the model.
 - ``make crossings`` was not rerun. The model bench alone ran at the four crossings, below, before the 16 phases and the start from en were added, so its lock times are of one phase.
 - The relock bench was not rerun with the 1 ns model step to the end. A run at fast (``signoff sim signoff/angleclock.toml relock --corner fast``, commit 8039ec6) reached the bench's 20-minute time-out on 8 cores shared with other simulations before its model run, so the agreement row with the 1 ns step is unchecked.
@@ -317,7 +359,55 @@ Not run
 Crossings
 ---------
 
-The model bench ran once at each crossing of *Crossings* (*Design review of the plan*, R8), outside CI and on the same tree:
+On the resized filter the model bench ran at three crossings on commit 70e4823 (``signoff sim crossings/angleclock.toml model --corner CROSSING --out build/x_CROSSING``), in 1.9, 2.3 and 2.0 CPU minutes, and every run exited 0. ff_cold was not rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_bcs
+     - ff_hot_low
+     - ss_cold_bcs
+   * - V_lock (V)
+     - 0.531
+     - 0.715
+     - 0.430
+   * - \|Kvco\| fitted, chord (MHz/V)
+     - 138.66, 135.33
+     - 152.39, 135.02
+     - 180.97, 177.03
+   * - Icp (uA)
+     - 13.49
+     - 15.56
+     - 12.35
+   * - R1 (kOhm), C1 (pF)
+     - 6.405, 115.74
+     - 6.405, 115.74
+     - 6.279, 115.68
+   * - fn (kHz)
+     - 226.2
+     - 254.7
+     - 247.3
+   * - Damping
+     - 0.527
+     - 0.593
+     - 0.564
+   * - Phase margin (deg)
+     - 45.26
+     - 48.75
+     - 47.32
+   * - Sampled margin (deg)
+     - 39.10
+     - 41.42
+     - 40.37
+   * - Lock time, 16 phases (us)
+     - 11.24
+     - 11.40
+     - 10.01
+
+The continuous-time margin stays at 45 deg or more at these crossings, but only by 0.26 deg at ss_hot_bcs, against 1.4 deg on the chord filter. With the specification's fn, damping and C2 = C1/10 fixed at typical, a filter sized on a larger \|Kvco\| has R1^2 C1 smaller in proportion, so q at any other corner falls by the ratio of the slope to the chord at typical (0.904). At ss_hot_bcs the slow transistors at 105 C lower Icp and \|Kvco\| while bcs passives lower R1 and C1, and q reaches 0.55 of typical there. No row of the specification is taken at the crossings, but the next change that lowers the loop gain at that crossing will take its margin under 45 deg.
+
+The figures below are of the chord filter. The model bench ran once at each crossing of *Crossings* (*Design review of the plan*, R8), outside CI and on the same tree:
 
 .. code-block:: sh
 

@@ -1,0 +1,16 @@
+Loop filter sized on a chord of the VCO table
+=============================================
+
+The filter was sized by the Holladay procedure at 152.9 MHz/V, the figure kvco_mhz_per_v of ``vco_tune`` at typical. That bench reads the chord between the two control steps, VDD/11 (109 mV) apart, that bracket 64 MHz. The model's block runs took their Kvco from the same chord of their own table, so the linearized loop agreed with the sizing and the error stayed hidden (*Design review*, case E6).
+
+The ring's f(vctrl) bends towards its floor above the lock point, so the chord across the lock point is flatter than the curve at lock. Five VCO points 10 mV apart around the typical lock point, with the divider and clk load, gave 169.14 MHz/V at 0.680 V, 10.6% above the chord. With that slope the loop with the old filter ran at fn 263.8 kHz and damping 0.746 in place of 250 kHz and 0.707 (``signoff sim signoff/angleclock.toml model --corner typical`` on commit 504e64b with the old filter in the working tree). The model's VCO followed the chord as well, so it also ran about 10% under the circuit's loop gain near lock.
+
+Fix:
+
+- The model's block runs add a short VCO run of five points 10 mV apart around the chord's lock estimate. A parabola through them gives V_lock and the slope there, which is the least-squares slope over 20 mV either side of the lock point. These points replace the table's own inside their span, so the model's VCO carries the same slope.
+- The linearized loop of the model bench takes that slope at each corner's own lock point and prints fn_khz and damping beside the margins.
+- ``sizing/loop.py`` holds the typical figure (169.14 MHz/V), and the filter was resized from it: R1 7.00 kOhm, C1 128.5 pF and C2 12.85 pF. ``tests/test_loop_filter.py`` holds the netlist within 1% of the Holladay values for that figure.
+
+The model bench at typical on the resized filter (commit 70e4823) prints fn_khz = 250.84 and damping = 0.7094, within 0.4% of the design point. The small excess is the pump's 15.10 uA against the 15 uA of the sizing.
+
+The resize lowers R1^2 C1 by the ratio of the chord to the slope (0.904), so the loop gain at every other corner falls by as much. The slow corner's q is 0.855 of typical, at the bottom of the budget's band, and the continuous-time margin at the ss_hot_bcs crossing fell from 46.41 to 45.26 deg (``signoff sim crossings/angleclock.toml model --corner ss_hot_bcs`` on commit 70e4823). The relock at the slow corner settles in 3.33 us against 3.08 us before.
