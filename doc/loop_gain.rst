@@ -78,7 +78,7 @@ The model bench gave these figures on commit 70e4823 (``signoff sim signoff/angl
 
 The fitted slope is flatter across the corners than the chord (162.8 to 170.6 MHz/V against 152.9 to 176.5), so q now falls to 0.855 at the slow corner, at the bottom of the 0.85 to 1.5 band, and rises only to 1.042 at fast. The continuous-time margin is 51.4 deg or more at every corner. The sampled margin at fast stays at 43.6 deg.
 
-The relock bench on the same commit settled in 2.5754 us at typical and 3.3262 us at slow, against 2.3254 and 3.0762 us on the chord filter, with the larger C1 (record *Loop model*, section Relock). It was not rerun at the fast corner.
+The relock bench on the same commit settled in 2.5754, 3.3262 and 2.0747 us at typical, slow and fast, against 2.3254, 3.0762 and 1.9497 us on the chord filter, with the larger C1 (record *Loop model*, section Relock).
 
 The sections below were run on the chord filter (R1 7.75 kOhm, C1 116.2 pF, C2 11.6 pF) and are kept as its record. ``sizing/corners.py`` still reads the chord of ``vco_tune``, so its table is not the loop gain at lock.
 

@@ -253,7 +253,7 @@ Relock
 
 The relock bench runs the model after its transistor run, from the same start: both filter nodes at V_lock + 20 mV, the first fdiv edge at the pre-run's first edge, and the first ref edge there too (no shift in these runs). Both settling times are read by ``angleclock.pll.settling``. The bench builds its model's VCO table from its own lock-voltage search, with points 40 mV apart around V_lock, so the slope run of the other benches does not enter it.
 
-On the resized filter the bench ran at typical and slow on commit 70e4823 (``signoff sim signoff/angleclock.toml relock --corner CORNER --out build/sim_relock_CORNER``), in 10.6 and 8.9 CPU minutes, and both runs exited 0:
+On the resized filter the bench ran at the three corners on commit 70e4823 (``signoff sim signoff/angleclock.toml relock --corner CORNER --out build/sim_relock_CORNER``), in 10.6, 8.9 and 9.8 CPU minutes, and every run exited 0:
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +282,16 @@ On the resized filter the bench ran at typical and slow on commit 70e4823 (``sig
      - 0.002
      - 0.876
      - 6.019
+   * - fast
+     - 0.9114
+     - 0.325
+     - 2.0747
+     - 2.0746
+     - 0.001
+     - 0.199
+     - 3.615
 
-The larger C1 slows the relock by 0.25 us at both corners against the chord filter (2.3254 and 3.0762 us). The slow corner keeps 0.67 us of margin to the specification's 4 us, and the agreement row (20%) is met. At typical the model settles one reference window earlier than the transistors. The fast corner was not rerun on the resized filter.
+The larger C1 slows the relock by 0.25 us at typical and slow and by 0.125 us at fast against the chord filter (2.3254, 3.0762 and 1.9497 us). The slow corner keeps 0.67 us of margin to the specification's 4 us, and the agreement row (20%) is met at every corner. At typical the model settles one reference window earlier than the transistors, and at slow and fast in the same window.
 
 The figures below are from the chord filter, in the runs of commit f758906 with the model added, when the model stepped every 0.1 ns.
 
@@ -338,6 +346,12 @@ Planted fault
      - 41.92
      - 35.38
      - 13.65
+   * - slow
+     - 5.084
+     - 0.437
+     - 39.48
+     - 34.56
+     - 14.55
    * - fast
      - 4.270
      - 0.483
@@ -345,13 +359,13 @@ Planted fault
      - 34.40
      - 11.39
 
-The runs took 2.15 and 2.49 CPU minutes and exited 1, with the phase-margin row missed at both corners. The slow corner was not run with the fault. The fault's ``[[fault]]`` entry names that row, and sign-off's own patching of it was not run.
+The runs took 2.15, 1.74 and 2.49 CPU minutes and exited 1, with the phase-margin row missed at every corner. The fault's ``[[fault]]`` entry names that row, and sign-off's own patching of it was not run.
 
 Not run
 -------
 
 - ``signoff run`` was not run on this tree, so the fault entry has not run through sign-off's own patching.
-- On the resized filter, the transistor lock bench, the relock bench at the fast corner, the ``model_en_pulse`` record and ``make crossings`` were not run. The sections Start from en (unchanged by the filter), En-low pulse and Crossings, except where named, hold figures of the chord filter.
+- On the resized filter, the transistor lock bench, the ``model_en_pulse`` record and ``make crossings`` were not run. The sections Start from en (unchanged by the filter), En-low pulse and Crossings, except where named, hold figures of the chord filter.
 - The relock runs with the first ref edge shifted (``make relock-start``) were not repeated with the model.
 - ``make crossings`` was not rerun. The model bench alone ran at the four crossings, below, before the 16 phases and the start from en were added, so its lock times are of one phase.
 - The relock bench was not rerun with the 1 ns model step to the end. A run at fast (``signoff sim signoff/angleclock.toml relock --corner fast``, commit 8039ec6) reached the bench's 20-minute time-out on 8 cores shared with other simulations before its model run, so the agreement row with the 1 ns step is unchecked.
