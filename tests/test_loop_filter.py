@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FILTER_NETLIST = ROOT / "spice" / "loop_filter.spice"
-TOLERANCE = 0.03
+TOLERANCE = 0.01  # keeps fn within 0.5% and damping within 1.5% of the design point
 
 
 def load(name):
@@ -289,3 +289,15 @@ def test_check_catches_factor_of_two(tmp_path):
         path = write_filter(tmp_path / "loop_filter.spice", *built)
         with pytest.raises(AssertionError, match="Holladay gives"):
             check_filter(path, loop.KVCO_HZ_PER_V)
+
+
+def test_check_catches_filter_sized_on_the_chord(tmp_path):
+    # The chord of the VCO table at typical read 9.6% under the slope at lock
+    path = write_filter(tmp_path / "loop_filter.spice", *loop.holladay(0.904 * loop.KVCO_HZ_PER_V))
+    with pytest.raises(AssertionError, match="Holladay gives"):
+        check_filter(path, loop.KVCO_HZ_PER_V)
+
+
+def test_check_accepts_half_a_percent(tmp_path):
+    path = write_filter(tmp_path / "loop_filter.spice", *loop.holladay(1.005 * loop.KVCO_HZ_PER_V))
+    check_filter(path, loop.KVCO_HZ_PER_V)
