@@ -167,3 +167,8 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - Minor
      - The model discharges each filter node with its measured time constant.
      - ``make model-en-pulse`` runs the model with a 1 us and a 200 ns en-low pulse (record *Loop model*, section En-low pulse). The 1 us pulse relocks 9.27 us after en rose against 10.15 us on transistors. No transistor run with a 200 ns pulse was made.
+   * - F3
+     - The dummy follower followed to about 0.95 V at the fast corner, short of the N = 7 lock point there (about 0.98 V), and at ff, 1.08 V, 105 C the 56 MHz point lay outside the pump's window.
+     - Serious
+     - Both pump currents within 10% and the follower following from 0.25 V to VDD - 0.25 V at every corner and crossing, with its stability taken at both ends.
+     - Follower tails of 10 uA with four times wider pairs and loads, and a PMOS cut in the NMOS input device's drain for power-down. The ``pump_follower`` bench prints the overshoot at 0.25 V, at the lock point and at VDD - 0.25 V, held by the rows ``pump_follower_low_end`` and ``pump_follower_high_end`` (at most 0.53% and 0.84% over the three corners and four crossings), and ``pump_sweep`` stays within 6.67% over the same range (record *Pump sweep*, note *Pump follower out of range at the top of the pump's range*). The N = 7 lock point itself comes with the divide ratios.

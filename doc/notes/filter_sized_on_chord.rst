@@ -14,3 +14,8 @@ Fix:
 The model bench at typical on the resized filter (commit 70e4823) prints fn_khz = 250.84 and damping = 0.7094, within 0.4% of the design point. The small excess is the pump's 15.10 uA against the 15 uA of the sizing.
 
 The resize lowers R1^2 C1 by the ratio of the chord to the slope (0.904), so the loop gain at every other corner falls by as much. The slow corner's q is 0.855 of typical, at the bottom of the budget's band, and the continuous-time margin at the ss_hot_bcs crossing fell from 46.41 to 45.26 deg (``signoff sim crossings/angleclock.toml model --corner ss_hot_bcs`` on commit 70e4823). The relock at the slow corner settles in 3.33 us against 3.08 us before.
+
+Resized after the floor resistor was lengthened
+-----------------------------------------------
+
+The floor resistor went from 126 to 136 um (*Design review*, case E5), and the same five-point fit then gave 184.50 MHz/V at 0.6656 V at typical, 9% above 169.14 (``signoff sim signoff/angleclock.toml model --corner typical`` on the merged tree of commit e6cb4d9), and fn 262.0 kHz with damping 0.741. ``sizing/loop.py`` now holds 184.50 MHz/V and the filter was resized from it with ``python3 sizing/size.py``: R1 6.42 kOhm (3 rppd, l=8.060u), C1 140.2 pF and C2 14.02 pF (30 and 3 cap_cmim cells of 55.765 um). The model bench on that filter gives fn_khz = 250.83 and damping = 0.7095 at typical. At slow the loop runs at 191.3 kHz and damping 0.648, and the model's lock time is 12.64 us against the 12 us stretch row, which it met with the earlier filter (11.82 us). That row gates nothing, and the miss is listed in ``signoff/pending``.

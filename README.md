@@ -15,7 +15,7 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-The VCO core with its bias and buffer is drawn (`layout/vco.py`, 117.95 um by 16.35 um, 1928.5 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. Every figure is from `.ci/run` in a clean clone of commit 8bc6d1a on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
+The VCO core with its bias and buffer is drawn (`layout/vco.py`, 117.95 um by 16.35 um, 1928.5 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. Every figure is from `.ci/run` in a clean clone of commit 8bc6d1a on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. The VCO's floor resistor and mirror row, the pump's follower and the loop filter have changed since that run. Their block figures are in the records that *Design review*, cases E5, E6, E10, E11 and F3, name, and the table is not yet redone on them. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
 
 | Row | Limit | Unit | typical | slow | fast | From |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Four planted faults, each a patch that signoff applies to a copy. All four were 
 | `vco_layout_open_capacitor` | one ring node's capacitor left unconnected in the layout script | LVS in the VCO's configuration |
 | `lock_detect_narrow_counter` | the lock detector's fdiv counter six bits wide, so 96 edges read as 32 | lock_detect_bench (case fdiv_three_times) |
 
-Not met, and listed in `signoff/pending`: the CI time (103.2 minutes on 8 cores and 567 CPU minutes against 30 and 190, each lock run 77 to 87 CPU minutes against 15; record *CI time*), the follower's range, which does not reach VDD - 0.25 V at the fast corner, and the period jitter estimate at the fast corner, 29.54 ps against the 30 ps stretch row with a margin far inside the estimate's own spread (record *Period jitter estimate*). Also listed: the four circuit and layout repairs of the design review's cases E5, E6, E10 and E11, and the specification's later work (the programmable divider and the filter pre-charge), not built yet.
+Not met, and listed in `signoff/pending`: the CI time (103.2 minutes on 8 cores and 567 CPU minutes against 30 and 190, each lock run 77 to 87 CPU minutes against 15; record *CI time*), the model's lock time at slow after the filter was resized on the VCO's slope (12.64 us against the 12 us stretch row, note *Loop filter sized on a chord of the VCO table*), and the period jitter estimate at the fast corner, 29.54 ps against the 30 ps stretch row with a margin far inside the estimate's own spread (record *Period jitter estimate*). Also listed: the four circuit and layout repairs of the design review's cases E5, E6, E10 and E11, and the specification's later work (the programmable divider and the filter pre-charge), not built yet.
 
 ![Lock from enable at typical](doc/lock_typical.png)
 
