@@ -72,3 +72,8 @@ Each figure below is a run's wall time, the span of its folder's files, printed 
 The planted faults took 15.0 minutes of wall time after the rows (signoff's faults check, 899 s): the bias fault's powerdown at fast 13.5, the filter fault's model runs 4.0, 2.9 and 5.1, and the detector fault's bench 3.7. The VCO's configuration took 1309 s for its rows (vco_tune 13.4, 7.9 and 13.9) and 491 s for DRC, all beside the models configuration.
 
 The lock runs set the wall time. They start first and end about 88 minutes in, and the faults check follows. On 2 cores the same work would take about 280 minutes, more than twice the limit. Three attempts to cut the lock run are recorded in *Lock run tolerances*, and the search for the stops with a large chgtol in the note *Lock runs with a large chgtol stopped on fast edges*. The 0.1 ns maximum step that the fast corner needs sets a floor of 301,000 time points a run, and at about four Newton iterations a point that floor alone is over the 15-minute budget. The powerdown deck now lifts its step limit 0.5 us after en falls, which cut its run by about 28% at the same figure (0.3840 to 0.3835 uA), but most of its time is the enabled first 2.6 us.
+
+Shorter enabled part of the power-down run
+------------------------------------------
+
+Most of the power-down run was its enabled part, in which the ring runs at about 250 MHz from a discharged filter and forces steps of about 34 ps. A hand run of the fast-corner deck with ``rusage`` at its stop points (commit 8b6dbcb) spent 361 of its 373 CPU seconds in the 2 us before en fell. en is now high for 0.6 us, which is five times the ring's slowest start delay, and the current is read over the same 2 us window, 18 us after en falls. ``signoff sim signoff/angleclock.toml powerdown --corner fast`` took 7.1 minutes of wall time with the old deck (commit 8b6dbcb) and 3.1 minutes with the new one (commit b5d20f5), both beside three other single-threaded simulations on 8 cores, and gave 0.3835 and 0.3833 uA. The planted bias fault runs the same deck.
