@@ -235,6 +235,6 @@ After the circuit repairs
 
 The tables above come from the design before the floor resistor was lengthened (Design review, case E5), the follower was widened (case F3) and the filter was resized on the VCO's slope (case E6). ``make crossings`` has not been rerun whole on the merged design. The benches that the repairs touch were run at the crossings on each repair's own branch:
 
-- ``vco_ends`` at ff_hot_low over 20 seeds (``make vco-mismatch-crossing``, commit 125b316): f(VDD - 0.25 V) 47.06 MHz on the nominal run and 51.66 MHz at the worst seed, against 56 MHz (record *VCO mismatch spread*).
+- ``vco_ends`` at ff_hot_low over 20 seeds (``make vco-mismatch-crossing``, commit 125b316): f(VDD - 0.25 V) 47.06 MHz on the nominal run and 51.66 MHz at the worst seed, against 56 MHz, and 53.21 MHz at the worst seed on the final layout (commit aba901f, record *VCO mismatch spread*).
 - ``pump_follower`` and ``pump_sweep`` at the four crossings (commit 63295b0): dummy follows at every level from 0.25 V to VDD - 0.25 V, with the lowest step gain 0.827 at ss_hot_bcs at 0.83 V, and both pump currents stay within 6.67% (record *Pump sweep*). The follower's range paragraph above is superseded.
 - ``model`` at ss_hot_bcs, ff_hot_low and ss_cold_bcs (commit 70e4823): phase margin 45.26, 48.75 and 47.32 deg. No row of the specification is taken at the crossings, and the 0.26 deg above 45 at ss_hot_bcs is the closest figure.

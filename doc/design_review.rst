@@ -126,7 +126,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - At ff, 1.08 V, 105 C, f(VDD - 0.25 V) is 51.74 MHz, and the mismatch spread puts about 1% of dice over the 56 MHz row.
      - Serious
      - Lengthen the floor resistor until the worst of 20 seeds at that crossing is at or below 53 MHz.
-     - The floor resistor went from 126 um to 136 um. ``make vco-mismatch-crossing`` gave 51.66 MHz at the worst of 20 seeds at ff_hot_low (record *VCO mismatch spread*, section Crossing ff_hot_low), and the slow floor and lock point hold (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*).
+     - The floor resistor went from 126 um to 136 um. ``make vco-mismatch-crossing`` gave 51.66 MHz at the worst of 20 seeds at ff_hot_low with XMnm still beside the ring (commit 125b316), and 53.21 MHz on the final layout (commit aba901f), 0.21 MHz over the 53 MHz asked, so the repair stays open in ``signoff/pending`` (record *VCO mismatch spread*, section Crossing ff_hot_low). The slow floor and lock point hold (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*).
    * - E6
      - The filter was sized on a chord of the VCO table (152.9 MHz/V) while the slope at lock is 166.7 MHz/V, so the loop runs at 262 kHz and damping 0.741.
      - Minor

@@ -295,3 +295,32 @@ Not run
 - The slow corner, where the nominal floor is lowest and so nearest the floor row, and the fast corner were not run with mismatch.
 - Of the crossings, only ff_hot_low was run with mismatch, and only with the short ``vco_ends`` bench.
 - The crossing run was not repeated after XMnm moved into the NMOS mirror row.
+
+On the final layout
+~~~~~~~~~~~~~~~~~~~
+
+The run was repeated with ``make vco-mismatch-crossing JOBS=1`` on commit aba901f, where XMnm is drawn in the matched mirror row with its cut switch in its drain (*Design review*, case E11). The floor resistor is the same 136 um. The 20 runs took about 38 minutes on one core beside a CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least (MHz)
+     - Mean (MHz)
+     - Greatest (MHz)
+     - Sigma (MHz)
+     - Sigma / mean
+   * - f_ctrl_zero_mhz
+     - 217.048
+     - 223.678
+     - 232.734
+     - 3.266
+     - 1.46%
+   * - f_ctrl_high_mhz
+     - 42.306
+     - 47.196
+     - 53.208
+     - 2.333
+     - 4.94%
+
+The mean and sigma are those of the earlier run, but the seeds fall on other devices once the netlist's device order has changed, and the worst seed is now seed 8 at 53.208 MHz. That is 2.79 MHz inside the specification's 56 MHz but 0.21 MHz over the 53 MHz that case E5 asks of the worst of 20 seeds, so the repair is not yet shown and ``vco_floor_crossing`` is back in ``signoff/pending``. From the two runs, 10 um of floor resistor lowers the nominal f_ctrl_high_mhz by about 4.7 MHz, so a few more micrometres would cover it, at the cost of a resized filter and a new layout run.
