@@ -1,7 +1,82 @@
 CI time
 =======
 
-CI must stay within 190 CPU minutes and 30 minutes of wall time on 8 cores, so that it also fits the 120-minute limit on 2 cores. It does not yet. The clean-clone ``.ci/run`` of commit 8bc6d1a on 8 cores, with an empty HOME, took 103.2 minutes of wall time and 567.0 CPU minutes (563.8 user and 3.2 system, from bash's ``times`` for every process that ``.ci/run`` waited for). Both configurations gave SIGNOFF PASS. The models configuration ran on 6 cores and the VCO's beside it on 2, so no run waited for a core it did not have.
+CI must stay within 190 CPU minutes and 30 minutes of wall time on 8 cores, so that it also fits the 120-minute limit on 2 cores. It does not yet. The clean-clone ``.ci/run`` of commit aba901f on 8 cores, with an empty HOME, took 69.8 minutes of wall time and 368.8 CPU minutes (366.4 user and 2.4 system, from bash's ``times``). Both configurations gave SIGNOFF PASS, the models configuration on 6 cores with its rows in 3808 s and its faults in 369 s, and the VCO's beside it on 2 cores.
+
+Each figure is a run's wall time from ``python3 records/run_times.py`` on that run's folders. Each run was one single-threaded process on a core of its own, so its wall time is about its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow
+     - fast
+     - Budget a run
+   * - lock
+     - 57.9
+     - 53.5
+     - 63.5
+     - 15
+   * - relock
+     - 10.7
+     - 10.9
+     - 11.3
+     - 4
+   * - model
+     - 2.4
+     - 1.9
+     - 2.9
+     - 5
+   * - vco_tune
+     - 8.4
+     - 6.0
+     - 10.7
+     -
+   * - vco_start
+     - 2.5
+     - 1.6
+     - 3.1
+     -
+   * - jitter
+     - 3.8
+     - 4.0
+     - 4.4
+     -
+   * - pump_follower
+     - 3.2
+     - 2.6
+     - 3.6
+     -
+   * - offset, per sample (20 samples, 59.7 in all)
+     - 2.6 to 3.5
+     -
+     -
+     - 0.75
+   * - powerdown
+     -
+     -
+     - 3.7
+     - 2
+   * - lock_detect, with its block runs
+     - 3.1
+     -
+     -
+     -
+   * - lock_detect_flow (2 threads, wall)
+     - 3.4
+     -
+     -
+     -
+
+The planted faults took 369 s of wall time after the rows: the bias fault's powerdown at fast 4.4 minutes, the filter fault's model runs 3.2, 2.6 and 3.5, and the detector fault's bench 3.2. The VCO's configuration ran vco_tune in 6.7, 4.8 and 9.2 minutes and DRC in 289 s.
+
+The same decks ran faster than in the run of commit 8bc6d1a below (lock at slow 53.5 against 77.2 minutes, relock about 11 against 21), with the same tolerances and maximum steps. The load of the machine's other work is the likely cause, and it was not measured. The one change to a deck's cost between the two runs is the power-down run's enabled part (section below), which took the powerdown from 16.7 to 3.7 minutes and the faults check from 899 to 369 s. The lock runs still set the wall time, and on 2 cores the same work would take about 185 minutes.
+
+Run of commit 8bc6d1a
+---------------------
+
+CI must stay within 190 CPU minutes and 30 minutes of wall time on 8 cores, so that it also fits the 120-minute limit on 2 cores. The clean-clone ``.ci/run`` of commit 8bc6d1a on 8 cores, with an empty HOME, took 103.2 minutes of wall time and 567.0 CPU minutes (563.8 user and 3.2 system, from bash's ``times`` for every process that ``.ci/run`` waited for). Both configurations gave SIGNOFF PASS. The models configuration ran on 6 cores and the VCO's beside it on 2, so no run waited for a core it did not have.
 
 Each figure below is a run's wall time, the span of its folder's files, printed by ``python3 records/run_times.py build/signoff/angleclock`` (and ``build/signoff/vco``) on that run. Each run was one single-threaded process on a core of its own, so its wall time is about its CPU time. The cores of that machine ran the same decks about 1.8 times slower than those of the clean-clone run of commit 4e15fd3 (lock at slow 77.2 minutes against 40.7, with the same figures), so the two runs' minutes cannot be compared line by line.
 
