@@ -1,5 +1,7 @@
 import numpy as np
 
+from .waveform import WaveformError
+
 
 class MeasureError(ValueError):
     pass
@@ -110,6 +112,20 @@ def peak_to_peak(time, signal, start=None, stop=None):
     values = np.concatenate((signal[inside], np.interp([start, stop], time, signal)))
     return values.max() - values.min()
 
+
+
+def control_step(time, clk, control, target, vdd, start, stop, name):
+    """Mean control level and clk frequency over one step of a VCO sweep.
+
+    The step fails where control is not at its target or clk is not full swing.
+    """
+    level = mean(time, control, start, stop)
+    if abs(level - target) > 0.01:
+        raise WaveformError(f"{name}: vctrl reads {level:.4f} V where {target:.4f} V was applied")
+    swing = peak_to_peak(time, clk, start, stop)
+    if swing < 0.8 * vdd:
+        raise MeasureError(f"{name}: clk swings {swing:.3f} V, not full swing")
+    return level, frequency(time, clk, vdd / 2, start, stop)
 
 def skew(time, leading, lagging, level, start=None, stop=None):
     """Mean time from each rising edge of leading to the nearest rising edge of lagging.

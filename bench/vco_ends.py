@@ -2,7 +2,7 @@ import os
 from pathlib import Path
 
 from angleclock import measure
-from angleclock.waveform import WaveformError, read_wrdata, require_run_end, require_span
+from angleclock.waveform import read_wrdata, require_run_end, require_span
 
 STOP = 1.2e-6
 
@@ -16,10 +16,5 @@ require_run_end(folder / "vco_ends.end", STOP)
 # Each window starts after the ring and its bias have settled from the step before it
 windows = {"f_ctrl_zero_mhz": (0.0, 0.15e-6, 0.5e-6), "f_ctrl_high_mhz": (vdd - 0.25, 0.7e-6, 1.2e-6)}
 for name, (target, start, stop) in windows.items():
-    level = measure.mean(time, data["v(vctrl)"], start, stop)
-    if abs(level - target) > 0.01:
-        raise WaveformError(f"{name}: vctrl reads {level:.4f} V where {target:.4f} V was applied")
-    swing = measure.peak_to_peak(time, data["v(clk)"], start, stop)
-    if swing < 0.8 * vdd:
-        raise measure.MeasureError(f"{name}: clk swings {swing:.3f} V, not full swing")
-    print(f"{name} = {measure.frequency(time, data['v(clk)'], vdd / 2, start, stop) / 1e6:.3f}")
+    _, hertz = measure.control_step(time, data["v(clk)"], data["v(vctrl)"], target, vdd, start, stop, name)
+    print(f"{name} = {hertz / 1e6:.3f}")

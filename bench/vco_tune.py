@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from angleclock import measure
-from angleclock.waveform import WaveformError, read_wrdata, require_run_end, require_span
+from angleclock.waveform import read_wrdata, require_run_end, require_span
 
 STEP = 0.5e-6
 SETTLE = 0.15e-6
@@ -24,15 +24,10 @@ require_run_end(folder / "vco_tune.end", len(targets) * STEP)
 control, frequency, supply = [], [], []
 for index, target in enumerate(targets):
     start, stop = index * STEP + SETTLE, (index + 1) * STEP
-    level = measure.mean(time, data["v(vctrl)"], start, stop)
-    if abs(level - target) > 0.01:
-        raise WaveformError(f"step {index}: vctrl reads {level:.4f} V where {target:.4f} V was applied")
+    level, hertz = measure.control_step(time, data["v(clk)"], data["v(vctrl)"], target, vdd, start, stop, f"step {index}")
     control.append(level)
-    frequency.append(measure.frequency(time, data["v(clk)"], vdd / 2, start, stop))
+    frequency.append(hertz)
     supply.append(measure.rate(time, data["supply_charge"], start, stop))
-    swing = measure.peak_to_peak(time, data["v(clk)"], start, stop)
-    if swing < 0.8 * vdd:
-        raise measure.MeasureError(f"step {index}: clk swings {swing:.3f} V, not full swing")
 control, frequency, supply = np.array(control), np.array(frequency) / 1e6, np.array(supply) * 1e6
 
 for index in range(len(targets)):

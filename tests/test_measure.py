@@ -172,3 +172,25 @@ def test_slope_refuses_missing_or_equal_inputs():
         measure.slope([1.2, 1.2], [64e6, 65e6])
     with pytest.raises(MeasureError):
         measure.slope([1.14, 1.26], [64e6, float("nan")])
+
+
+# CONTROL STEP OF A VCO SWEEP
+
+def test_control_step_gives_level_and_frequency():
+    time, clk = square(1 / 64e6, 1e-6)
+    control = np.full_like(time, 0.7)
+    level, hertz = measure.control_step(time, clk, control, 0.7, 1.2, 0.1e-6, 0.9e-6, "step 0")
+    assert level == pytest.approx(0.7)
+    assert hertz == pytest.approx(64e6, rel=1e-4)
+
+
+def test_control_step_off_target_fails():
+    time, clk = square(1 / 64e6, 1e-6)
+    with pytest.raises(WaveformError, match="step 3: vctrl reads 0.7200 V"):
+        measure.control_step(time, clk, np.full_like(time, 0.72), 0.7, 1.2, 0.1e-6, 0.9e-6, "step 3")
+
+
+def test_control_step_without_full_swing_fails():
+    time, clk = square(1 / 64e6, 1e-6, high=0.6)
+    with pytest.raises(MeasureError, match="not full swing"):
+        measure.control_step(time, clk, np.full_like(time, 0.7), 0.7, 1.2, 0.1e-6, 0.9e-6, "step 0")
