@@ -7,9 +7,9 @@ ICP = 15e-6  # A
 N = 8
 FN = 250e3  # Hz
 ZETA = 0.707
-# The model bench's kvco_mhz_per_v at typical (slope fitted over +-20 mV at its vlock_v of 0.6656 V, on the VCO with the 136 um floor resistor). The filter
+# The model bench's kvco_mhz_per_v at typical (slope fitted over +-20 mV at its vlock_v of 0.6587 V, on the VCO with the 139 um floor resistor). The filter
 # netlist must be resized whenever this figure moves by more than about 1%.
-KVCO_HZ_PER_V = 184.50e6
+KVCO_HZ_PER_V = 187.60e6
 
 
 def holladay(kvco_hz_per_v):

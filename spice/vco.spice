@@ -12,7 +12,7 @@ XMc nbias vctrl csrc vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u
 * FLOOR REFERENCE
 * The floor current is an NMOS Vgs over an rppd. A PMOS floor leg with its gate held low spread
 * the floor frequency 2.6x over the corners, this reference spreads it about 1.5x
-XRr rtop vss vss rppd w=0.5u l=136u b=0 $ 71 kOhm, holds f at VDD - 0.25 V at ff 1.08 V 105 C under 56 MHz over mismatch, floor still above 22 MHz at slow
+XRr rtop vss vss rppd w=0.5u l=139u b=0 $ 71 kOhm at 27 C, holds f at VDD - 0.25 V at ff 1.08 V 105 C under 56 MHz over mismatch, floor still above 22 MHz at slow
 XM1r d1 rtop vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ its Vgs is the reference, W/L 1 balances Vth against mobility over temperature
 XM2r pf d1 rtop vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short, since it sits in a power-down leakage path
 XM3r d1 pf vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 with the diode
