@@ -126,12 +126,12 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - At ff, 1.08 V, 105 C, f(VDD - 0.25 V) is 51.74 MHz, and the mismatch spread puts about 1% of dice over the 56 MHz row.
      - Serious
      - Lengthen the floor resistor until the worst of 20 seeds at that crossing is at or below 53 MHz.
-     - The floor resistor went from 126 um to 136 um. ``make vco-mismatch-crossing`` gave 51.66 MHz at the worst of 20 seeds at ff_hot_low with XMnm still beside the ring (commit 125b316), and 53.21 MHz on the final layout (commit aba901f), 0.21 MHz over the 53 MHz asked, so the repair stays open in ``signoff/pending`` (record *VCO mismatch spread*, section Crossing ff_hot_low). The slow floor and lock point hold (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*).
+     - The floor resistor went from 126 um to 136 um. ``make vco-mismatch-crossing`` gave 51.66 MHz at the worst of 20 seeds at ff_hot_low with XMnm still beside the ring (commit 125b316), and 53.21 MHz on the final layout (commit aba901f), 0.21 MHz over the 53 MHz asked. At 139 um the worst of the 20 seeds on the drawn layout is 51.55 MHz (commit 065f61e, record *VCO mismatch spread*, section With the 139 um floor resistor). The slow floor is 24.03 MHz and the slow lock point 0.350 V, 100 mV above the pump's 0.25 V edge (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*).
    * - E6
      - The filter was sized on a chord of the VCO table (152.9 MHz/V) while the slope at lock is 166.7 MHz/V, so the loop runs at 262 kHz and damping 0.741.
      - Minor
      - Resize by the Holladay procedure on the slope at the typical lock point, and take that slope in the linearized loop.
-     - The model's block runs fit the slope over 20 mV either side of each corner's lock point (169.14 MHz/V at typical), and the filter is resized on it (R1 7.00 kOhm, C1 128.5 pF, C2 12.85 pF). The model bench prints fn_khz = 250.84 and damping = 0.7094 at typical (record *Loop model*, note *Loop filter sized on a chord of the VCO table*).
+     - The model's block runs fit the slope over 20 mV either side of each corner's lock point (169.14 MHz/V at typical), and the filter is resized on it (R1 7.00 kOhm, C1 128.5 pF, C2 12.85 pF). The model bench printed fn_khz = 250.84 and damping = 0.7094 at typical. After each lengthening of the floor resistor the filter was resized on the new slope, last at 187.60 MHz/V (R1 6.31 kOhm, C1 142.6 pF, C2 14.26 pF), where the bench prints fn_khz = 250.83 and damping = 0.7093 (record *Loop model*, note *Loop filter sized on a chord of the VCO table*).
    * - E7
      - The jitter estimate's spread between corners was taken to come from the slope method's lower limit, and the shared bias noise was added as if independent.
      - Minor

@@ -6,7 +6,7 @@ The filter is sized by the Holladay procedure at the typical lock point, so the 
 Filter on the slope at lock
 ---------------------------
 
-The filter is now sized by the Holladay procedure at 184.50 MHz/V, the slope of f(vctrl) fitted over 20 mV either side of the typical lock point by the model bench's block runs on the VCO with the 136 um floor resistor (Icp 15 uA, N 8, fn 250 kHz, damping 0.707, C2 = C1/10). It was first sized at 152.9 MHz/V, the chord of ``vco_tune`` across the lock point, which ran the loop at 263.8 kHz and damping 0.746 (*Design review*, case E6, and note *Loop filter sized on a chord of the VCO table*).
+The filter is now sized by the Holladay procedure at 187.60 MHz/V, the slope of f(vctrl) fitted over 20 mV either side of the typical lock point by the model bench's block runs on the VCO with the 139 um floor resistor (Icp 15 uA, N 8, fn 250 kHz, damping 0.707, C2 = C1/10). It was first sized at 152.9 MHz/V, the chord of ``vco_tune`` across the lock point, which ran the loop at 263.8 kHz and damping 0.746 (*Design review*, case E6, and note *Loop filter sized on a chord of the VCO table*).
 
 .. list-table::
    :header-rows: 1
@@ -15,16 +15,16 @@ The filter is now sized by the Holladay procedure at 184.50 MHz/V, the slope of 
      - Cells
      - Typical value
    * - R1
-     - 3 rppd, w=1u l=8.060u b=0, in series
-     - 6.42 kOhm
+     - 3 rppd, w=1u l=7.920u b=0, in series
+     - 6.31 kOhm
    * - C1
-     - 30 cap_cmim, 55.765 um square, in parallel
-     - 140.2 pF
+     - 30 cap_cmim, 56.230 um square, in parallel
+     - 142.6 pF
    * - C2
      - 3 cap_cmim of the same cell
-     - 14.02 pF
+     - 14.26 pF
 
-Each cap_cmim cell holds 4.28 pF, under the kit's 8 pF limit. ``sizing/loop.py`` holds the slope as ``KVCO_HZ_PER_V``, ``python3 sizing/size.py`` prints the cells for it, and ``tests/test_loop_filter.py`` holds the netlist within 1% of the Holladay values, which keeps fn within 0.5% and damping within 1.5% of the design point. When the VCO changes, the model bench's kvco_mhz_per_v at typical is copied into ``sizing/loop.py`` and the filter is resized if the test then fails.
+Each cap_cmim cell holds 4.75 pF, under the kit's 8 pF limit. ``sizing/loop.py`` holds the slope as ``KVCO_HZ_PER_V``, ``python3 sizing/size.py`` prints the cells for it, and ``tests/test_loop_filter.py`` holds the netlist within 1% of the Holladay values, which keeps fn within 0.5% and damping within 1.5% of the design point. When the VCO changes, the model bench's kvco_mhz_per_v at typical is copied into ``sizing/loop.py`` and the filter is resized if the test then fails.
 
 The model bench gave these figures on commit 70e4823 (``signoff sim signoff/angleclock.toml model --corner CORNER --out build/sim_model_CORNER``). R1 and C1 are the bench's own AC readings, and Icp and \|Kvco\| are taken at each corner's own V_lock.
 

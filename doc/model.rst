@@ -63,7 +63,7 @@ Linearized loop
 Runs
 ----
 
-The model bench's figures below ran on commit 70e4823, with the filter sized on the slope at lock of the VCO with the 126 um floor resistor (R1 7.00 kOhm, C1 128.5 pF, C2 12.85 pF at typical). With the 136 um floor resistor and the filter resized on its 184.50 MHz/V (R1 6.42 kOhm, C1 140.2 pF, C2 14.02 pF), the model bench on the working tree after commit e6cb4d9 gives lock_time_us 11.01, 12.64 and 9.77 us, phase margin 53.19, 51.10 and 53.90 deg (sampled 45.19, 45.32 and 43.59), fn 250.83, 191.31 and 315.87 kHz and damping 0.7095, 0.6478 and 0.7358 at typical, slow and fast (note *Loop filter sized on a chord of the VCO table*). Every bench simulated the extracted drawn VCO and the schematic netlists of the other blocks:
+The model bench's figures below ran on commit 70e4823, with the filter sized on the slope at lock of the VCO with the 126 um floor resistor (R1 7.00 kOhm, C1 128.5 pF, C2 12.85 pF at typical). With the 136 um floor resistor and the filter resized on its 184.50 MHz/V (R1 6.42 kOhm, C1 140.2 pF, C2 14.02 pF), the model bench on the working tree after commit e6cb4d9 gives lock_time_us 11.01, 12.64 and 9.77 us, phase margin 53.19, 51.10 and 53.90 deg (sampled 45.19, 45.32 and 43.59), fn 250.83, 191.31 and 315.87 kHz and damping 0.7095, 0.6478 and 0.7358 at typical, slow and fast (note *Loop filter sized on a chord of the VCO table*). With the 139 um floor resistor and the filter resized on its 187.60 MHz/V (R1 6.31 kOhm, C1 142.6 pF, C2 14.26 pF), the same bench gives lock_time_us 11.04, 12.70 and 9.76 us, phase margin 53.18, 50.92 and 53.97 deg (sampled 45.18, 45.20 and 43.59), fn 250.83, 190.00 and 317.13 kHz and damping 0.7093, 0.6431 and 0.7385 (typical on a scratch copy of the files of commit 065f61e, slow and fast on that commit). Every bench simulated the extracted drawn VCO and the schematic netlists of the other blocks:
 
 .. code-block:: sh
 

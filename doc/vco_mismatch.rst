@@ -294,7 +294,7 @@ Not run
 - The typical run above was made with the floor resistor at 126 um (66 kOhm). It was not repeated with the 136 um (71 kOhm) resistor.
 - The slow corner, where the nominal floor is lowest and so nearest the floor row, and the fast corner were not run with mismatch.
 - Of the crossings, only ff_hot_low was run with mismatch, and only with the short ``vco_ends`` bench.
-- The crossing run was not repeated after XMnm moved into the NMOS mirror row.
+- The crossing run was not repeated after XMnm moved into the NMOS mirror row. It was repeated on the final layout and on the 139 um floor resistor below.
 
 On the final layout
 ~~~~~~~~~~~~~~~~~~~
@@ -323,4 +323,35 @@ The run was repeated with ``make vco-mismatch-crossing JOBS=1`` on commit aba901
      - 2.333
      - 4.94%
 
-The mean and sigma are those of the earlier run, but the seeds fall on other devices once the netlist's device order has changed, and the worst seed is now seed 8 at 53.208 MHz. That is 2.79 MHz inside the specification's 56 MHz but 0.21 MHz over the 53 MHz that case E5 asks of the worst of 20 seeds, so the repair is not yet shown and ``vco_floor_crossing`` is back in ``signoff/pending``. From the two runs, 10 um of floor resistor lowers the nominal f_ctrl_high_mhz by about 4.7 MHz, so a few more micrometres would cover it, at the cost of a resized filter and a new layout run.
+The mean and sigma are those of the earlier run, but the seeds fall on other devices once the netlist's device order has changed, and the worst seed is now seed 8 at 53.208 MHz. That is 2.79 MHz inside the specification's 56 MHz but 0.21 MHz over the 53 MHz that case E5 asks of the worst of 20 seeds, so the repair was not yet shown there and ``vco_floor_crossing`` went back into ``signoff/pending`` until the run below. From the two runs, 10 um of floor resistor lowers the nominal f_ctrl_high_mhz by about 4.7 MHz, so a few more micrometres would cover it, at the cost of a resized filter and a new layout run.
+
+With the 139 um floor resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The floor resistor was lengthened from 136 to 139 um (71 kOhm at 27 C by the kit's equations in ``sizing/kit.py``), which widens the drawn VCO from 117.95 to 123.55 um. The run below is ``signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low --samples 20 -j 2`` (seeds 1 to 20) on a scratch copy whose netlists, layout script and drawn layout are those of commit 065f61e, with ``python3 -m angleclock.spread`` on its folder. The loop filter's comments were the only lines that differed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least (MHz)
+     - Mean (MHz)
+     - Greatest (MHz)
+     - Sigma (MHz)
+     - Sigma / mean
+   * - f_ctrl_zero_mhz
+     - 217.789
+     - 223.779
+     - 229.776
+     - 3.304
+     - 1.48%
+   * - f_ctrl_high_mhz
+     - 41.742
+     - 46.389
+     - 51.552
+     - 2.385
+     - 5.14%
+
+The worst seed is seed 20 at 51.552 MHz, 1.448 MHz under the 53 MHz that case E5 asks of the worst of 20 seeds and 4.448 MHz under the specification's 56 MHz. Seed 8, the worst at 136 um, gives 48.610 MHz. The wider layout's extraction orders its devices differently, so the seeds fall on other devices again; the sigma (2.385 MHz) is that of the earlier runs within 3%.
+
+A 142 um resistor was run the same way on the same layout width: worst seed 50.437 MHz (seed 20), mean 45.326, sigma 2.353. It was not taken, because the filter resized on its 189.72 MHz/V slope (C1 144.2 pF) gave a model lock time of 12.30 us at typical, over the 12 us stretch row, while 139 um with its own filter gives 11.04 us (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*).

@@ -19,3 +19,5 @@ Resized after the floor resistor was lengthened
 -----------------------------------------------
 
 The floor resistor went from 126 to 136 um (*Design review*, case E5), and the same five-point fit then gave 184.50 MHz/V at 0.6656 V at typical, 9% above 169.14 (``signoff sim signoff/angleclock.toml model --corner typical`` on the merged tree of commit e6cb4d9), and fn 262.0 kHz with damping 0.741. ``sizing/loop.py`` now holds 184.50 MHz/V and the filter was resized from it with ``python3 sizing/size.py``: R1 6.42 kOhm (3 rppd, l=8.060u), C1 140.2 pF and C2 14.02 pF (30 and 3 cap_cmim cells of 55.765 um). The model bench on that filter gives fn_khz = 250.83 and damping = 0.7095 at typical. At slow the loop runs at 191.3 kHz and damping 0.648, and the model's lock time is 12.64 us against the 12 us stretch row, which it met with the earlier filter (11.82 us). That row gates nothing, and the miss is listed in ``signoff/pending``.
+
+The floor resistor then went to 139 um (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*), and the fit gave 187.60 MHz/V at 0.6587 V at typical. ``sizing/loop.py`` holds that figure, and the filter from ``python3 sizing/size.py`` is R1 6.31 kOhm (3 rppd, l=7.920u), C1 142.6 pF and C2 14.26 pF (30 and 3 cap_cmim cells of 56.230 um). The model bench on it gives fn_khz 250.83 and damping 0.7093 at typical, 190.0 kHz and 0.6431 at slow, 317.1 kHz and 0.7385 at fast, and lock_time_us 11.04, 12.70 and 9.76 (typical on a scratch copy of the files of commit 065f61e, slow and fast on that commit). The slow corner still misses the 12 us stretch row, as listed in ``signoff/pending``.

@@ -9,10 +9,36 @@ At ff_hot_low, on commit 125b316, the nominal figure fell to 47.06 MHz and the w
 
 On the final layout, with XMnm moved into the mirror row, the same 20 seeds fall on other devices and the worst is 53.21 MHz, 0.21 MHz over the 53 MHz asked (``make vco-mismatch-crossing`` on commit aba901f). The repair is listed as open in ``signoff/pending``.
 
-A second length was tried on a scratch copy of commit a4c9493 with XRr at 142 um (74 kOhm), drawn by ``make layout`` (123.55 um wide in place of 117.95 um) and extracted by signoff, with no DRC or LVS run:
+Two more lengths were run on the final layout's mirror row, each drawn by ``make layout`` (123.55 um wide in place of 117.95 um) and extracted by signoff, with the loop filter resized on each length's own slope at the typical lock point:
 
-- ``signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low --samples 20``: worst seed 50.44 MHz, mean 45.33, sigma 2.35 MHz.
-- ``signoff sim signoff/angleclock.toml vco_tune --corner slow``: floor 23.66 MHz against 22, lock at 0.349 V, 99 mV above the pump's 0.25 V edge.
-- ``signoff sim signoff/angleclock.toml model --corner typical``: slope 189.72 MHz/V, 2.8% above the 184.50 MHz/V the filter is sized on, fn 254.34 kHz and damping 0.7195 with the present filter, lock_time_us 11.65.
+.. list-table::
+   :header-rows: 1
 
-This length meets the 53 MHz target with 2.56 MHz to spare. It is not in the design yet, because it needs the filter resized on its slope, DRC and LVS of the wider layout and a whole clean-clone run, which were not made.
+   * - XRr
+     - Worst of 20 seeds at ff_hot_low (MHz)
+     - Slow floor (MHz)
+     - Slow lock point (V)
+     - Typical slope (MHz/V)
+     - Filter C1 (pF)
+     - Model lock time at typical (us)
+   * - 142 um (72 kOhm)
+     - 50.437
+     - 23.66
+     - 0.348
+     - 189.72
+     - 144.2
+     - 12.30
+   * - 139 um (71 kOhm)
+     - 51.552
+     - 24.03
+     - 0.350
+     - 187.60
+     - 142.6
+     - 11.04
+
+Both meet the 53 MHz target. At 142 um the model's lock time at typical came out 0.30 us over the 12 us stretch row, while the same filter at 139 um gave the same 12.30 us and 139 um with its own smaller filter 11.04 us, so the worst start phase's last exit from the 0.5% band moves by about 1.2 us between two filters 1.1% apart. The design takes 139 um. The runs:
+
+- ``signoff sim crossings/angleclock.toml vco_ends --corner ff_hot_low --samples 20`` for each length, at 142 um on the working tree after commit e13e16b and at 139 um on a scratch copy of the files of commit 065f61e (record *VCO mismatch spread*, section With the 139 um floor resistor).
+- ``signoff sim signoff/angleclock.toml model --corner CORNER`` at typical on the scratch copy and at slow and fast on commit 065f61e: lock_time_us 11.04, 12.70 and 9.76, vlock_v 0.6587, 0.3498 and 0.8828, the slow lock point 100 mV above the pump's 0.25 V edge.
+- ``signoff sim signoff/angleclock.toml vco_tune --corner slow`` for the slow floor.
+- ``signoff run signoff/vco.toml`` for DRC, LVS, the VCO configuration's row and its layout fault.
