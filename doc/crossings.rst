@@ -233,8 +233,91 @@ Not run
 After the circuit repairs
 -------------------------
 
-The tables above come from the design before the floor resistor was lengthened (Design review, case E5), the follower was widened (case F3) and the filter was resized on the VCO's slope (case E6). ``make crossings`` has not been rerun whole on the merged design. The benches that the repairs touch were run at the crossings on each repair's own branch:
+The tables above come from the design before the floor resistor was lengthened (Design review, case E5), the follower was widened (case F3) and the filter was resized on the VCO's slope (case E6). ``make crossings`` was not rerun whole on the merged design of commit aba901f; it ran whole on the 139 um floor resistor (section below). The benches that the repairs touch were run at the crossings on each repair's own branch:
 
 - ``vco_ends`` at ff_hot_low over 20 seeds (``make vco-mismatch-crossing``, commit 125b316): f(VDD - 0.25 V) 47.06 MHz on the nominal run and 51.66 MHz at the worst seed, against 56 MHz, and 53.21 MHz at the worst seed on the final layout (commit aba901f, record *VCO mismatch spread*).
 - ``pump_follower`` and ``pump_sweep`` at the four crossings (commit 63295b0): dummy follows at every level from 0.25 V to VDD - 0.25 V, with the lowest step gain 0.827 at ss_hot_bcs at 0.83 V, and both pump currents stay within 6.67% (record *Pump sweep*). The follower's range paragraph above is superseded.
 - ``model`` at ss_hot_bcs, ff_hot_low and ss_cold_bcs (commit 70e4823): phase margin 45.26, 48.75 and 47.32 deg. No row of the specification is taken at the crossings, and the 0.26 deg above 45 at ss_hot_bcs is the closest figure.
+
+On the 139 um floor resistor
+----------------------------
+
+``JOBS=4 make crossings`` ran whole on the tree of commit 065f61e (the 139 um floor resistor, the filter resized on 187.60 MHz/V, the widened follower), with every bench on the extracted drawn VCO and the schematic netlists of the other blocks. Every crossing's ``signoff sim`` exited 0. The figures are read from ``build/crossings/figures.csv``; the CPU time was not measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_bcs
+     - ff_cold
+     - ff_hot_low
+     - ss_cold_bcs
+   * - f(0.2 V), MHz (row at least 72)
+     - 117.145
+     - 268.186
+     - 180.733
+     - 109.774
+   * - f(VDD - 0.25 V), MHz (row at most 56)
+     - 39.225
+     - 41.165
+     - 45.425
+     - 31.551
+   * - floor, MHz (row at least 20)
+     - 38.903
+     - 41.065
+     - 41.971
+     - 31.550
+   * - f(0), MHz (f_max_mhz)
+     - 146.268
+     - 323.619
+     - 222.502
+     - 147.265
+   * - start, ns (row at most 500)
+     - 81.16
+     - 57.11
+     - 64.47
+     - 89.14
+   * - source / sink deviation, % (at most 10)
+     - 3.805 / 4.232
+     - 1.911 / 6.673
+     - 3.508 / 4.581
+     - 1.188 / 4.137
+   * - follower overshoot at lock / 0.25 V / VDD - 0.25 V, % (at most 20)
+     - 1.531 / 0.281 / 0.036
+     - 2.803 / 0.342 / 0.019
+     - 0.199 / 0.528 / 0.013
+     - 2.380 / 0.000 / 0.843
+   * - model V_lock, V
+     - 0.5153
+     - 0.8492
+     - 0.6819
+     - 0.4214
+   * - model Icp, uA
+     - 13.484
+     - 20.072
+     - 15.565
+     - 12.340
+   * - model \|Kvco\| at lock, MHz/V
+     - 150.90
+     - 231.55
+     - 184.47
+     - 193.88
+   * - model lock time, us (at most 25)
+     - 12.09
+     - 9.64
+     - 11.49
+     - 10.47
+   * - continuous / sampled margin, deg
+     - 44.96 / 38.89
+     - 54.74 / 43.33
+     - 49.95 / 42.11
+     - 46.82 / 40.05
+   * - fn, kHz / damping
+     - 224.03 / 0.5217
+     - 338.68 / 0.7732
+     - 266.12 / 0.6197
+     - 242.99 / 0.5548
+
+Every figure that a row of the specification names holds at every crossing, except the continuous phase margin at ss_hot_bcs, 44.96 deg, 0.04 deg under the 45 deg that the row asks at the three corners. No row is taken at the crossings, but the budget of *ANGLECLOCK architecture* (Budgets, Phase margin) holds q = Icp \|Kvco\| R1^2 C1 / N between 0.85 and 1.5 of typical at every corner and crossing, and q is four times the damping squared. With the model's damping, q / q(typical) is 0.541 at ss_hot_bcs, 0.612 at ss_cold_bcs, 0.763 at ff_hot_low and 1.188 at ff_cold, and 0.822 at the slow corner (damping 0.6431) and 1.084 at fast. The spread comes mostly from the pump current, 10.29 uA at slow and 12.34 to 20.07 uA at the crossings against 15.10 at typical, because the bias reference sets (VDD - Vsg) / R. The figure is listed in ``signoff/pending`` as ``loop_gain_budget``. At 126 um with the filter of commit 70e4823 the same crossing gave 45.26 deg.
+
+The nominal f(0) at ff_cold is 323.6 MHz, above the 311 MHz that the plan's divider target starts from; the divider's speed target takes the worst of 20 seeds at each crossing.
