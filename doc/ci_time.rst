@@ -1,7 +1,80 @@
 CI time
 =======
 
-CI must stay within 190 CPU minutes and 30 minutes of wall time on 8 cores, so that it also fits the 120-minute limit on 2 cores. It does not yet. The clean-clone ``.ci/run`` of commit aba901f on 8 cores, with an empty HOME, took 69.8 minutes of wall time and 368.8 CPU minutes (366.4 user and 2.4 system, from bash's ``times``). Both configurations gave SIGNOFF PASS, the models configuration on 6 cores with its rows in 3808 s and its faults in 369 s, and the VCO's beside it on 2 cores.
+CI must stay within 190 CPU minutes and 30 minutes of wall time on 8 cores, so that it also fits the 120-minute limit on 2 cores. It does not yet. The clean-clone ``.ci/run`` of commit 3e38ee3 on 8 cores, with an empty HOME, took 60.5 minutes of wall time and 338.5 CPU minutes (336.3 user and 2.1 system, from bash's ``times``). Both configurations gave SIGNOFF PASS, the models configuration with its rows in 3291 s and its faults in 326 s, and the VCO's beside it.
+
+Each figure is a run's wall time from ``python3 records/run_times.py`` on that run's folders, which sum to 323.2 minutes for the models configuration and 23.4 for the VCO's vco_tune runs. Each run was one single-threaded process on a core of its own, so its wall time is about its CPU time. For the last half hour, while only the three lock runs were left, three relock runs of ``make relock-below`` ran beside them on free cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow
+     - fast
+     - Budget a run
+   * - lock
+     - 50.9
+     - 49.0
+     - 54.9
+     - 15
+   * - relock
+     - 12.6
+     - 12.1
+     - 12.6
+     - 4
+   * - model
+     - 3.3
+     - 2.2
+     - 4.1
+     - 5
+   * - vco_tune
+     - 7.9
+     - 5.6
+     - 9.9
+     -
+   * - vco_start
+     - 2.3
+     - 1.5
+     - 2.7
+     -
+   * - jitter
+     - 3.3
+     - 3.1
+     - 3.6
+     -
+   * - pump_follower
+     - 2.6
+     - 2.1
+     - 2.8
+     -
+   * - offset, per sample (20 samples, 51.3 in all)
+     - 2.3 to 2.9
+     -
+     -
+     - 0.75
+   * - powerdown
+     -
+     -
+     - 3.4
+     - 2
+   * - lock_detect, with its block runs
+     - 2.7
+     -
+     -
+     -
+   * - lock_detect_flow (2 threads, wall)
+     - 2.9
+     -
+     -
+     -
+
+The planted faults took 326 s of wall time after the rows: the bias fault's powerdown at fast 3.4 minutes, the filter fault's model runs 2.6, 2.1 and 3.3, and the detector fault's bench 2.5. The VCO's configuration ran vco_tune in 7.7, 5.9 and 9.7 minutes and DRC in 363 s. The circuit changes since the run of commit aba901f (a longer floor resistor, a resized filter) do not change any deck's steps or tolerances; the lock runs took 4 to 9 minutes less and the relock runs about 1.5 minutes more, and the machine's other load, which was not measured, moves such figures by as much. The lock runs still set the wall time, and on 2 cores the same work would take about 170 minutes.
+
+Run of commit aba901f
+---------------------
+
+The clean-clone ``.ci/run`` of commit aba901f on 8 cores, with an empty HOME, took 69.8 minutes of wall time and 368.8 CPU minutes (366.4 user and 2.4 system, from bash's ``times``). Both configurations gave SIGNOFF PASS, the models configuration on 6 cores with its rows in 3808 s and its faults in 369 s, and the VCO's beside it on 2 cores.
 
 Each figure is a run's wall time from ``python3 records/run_times.py`` on that run's folders. Each run was one single-threaded process on a core of its own, so its wall time is about its CPU time.
 

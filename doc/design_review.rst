@@ -126,7 +126,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - At ff, 1.08 V, 105 C, f(VDD - 0.25 V) is 51.74 MHz, and the mismatch spread puts about 1% of dice over the 56 MHz row.
      - Serious
      - Lengthen the floor resistor until the worst of 20 seeds at that crossing is at or below 53 MHz.
-     - The floor resistor went from 126 um to 136 um. ``make vco-mismatch-crossing`` gave 51.66 MHz at the worst of 20 seeds at ff_hot_low with XMnm still beside the ring (commit 125b316), and 53.21 MHz on the final layout (commit aba901f), 0.21 MHz over the 53 MHz asked. At 139 um the worst of the 20 seeds on the drawn layout is 51.55 MHz (commit 065f61e, record *VCO mismatch spread*, section With the 139 um floor resistor). The slow floor is 24.03 MHz and the slow lock point 0.350 V, 100 mV above the pump's 0.25 V edge (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*).
+     - The floor resistor went from 126 um to 136 um and then to 139 um. At 136 um ``make vco-mismatch-crossing`` gave 51.66 MHz at the worst of 20 seeds at ff_hot_low with XMnm still beside the ring (commit 125b316), and 53.21 MHz on the final layout (commit aba901f), 0.21 MHz over the 53 MHz asked (the seeds fall on other devices once the extraction changes). At 139 um the worst of the 20 seeds on the drawn layout is 51.55 MHz (commit 065f61e, record *VCO mismatch spread*, section With the 139 um floor resistor). The slow floor is 24.03 MHz and the slow lock point 0.350 V, 100 mV above the pump's 0.25 V edge (note *VCO reach at VDD - 0.25 V too close to 56 MHz at ff, 1.08 V, 105 C*).
    * - E6
      - The filter was sized on a chord of the VCO table (152.9 MHz/V) while the slope at lock is 166.7 MHz/V, so the loop runs at 262 kHz and damping 0.741.
      - Minor
@@ -141,7 +141,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - The relock ran from V_lock + 20 mV only, so the charge half of the pump was never first to act.
      - Minor
      - Record the relock from V_lock - 20 mV at every corner.
-     - ``make relock-below`` (record *Relock from below the lock voltage*): settle_us 2.318, 3.069 and 1.817 us at typical, slow and fast, every relock row met.
+     - ``make relock-below`` (record *Relock from below the lock voltage*): settle_us 2.318, 3.069 and 1.817 us at typical, slow and fast, every relock row met; on the 139 um floor resistor and its filter (commit 387d560) 2.568, 3.319 and 1.942 us.
    * - E9
      - chgtol 1e-12 was the best candidate to cut the lock run's CPU, but it had never run whole, and a chgtol above a ring node's charge leaves only the maximum step to bound the error.
      - Minor

@@ -85,3 +85,63 @@ Notes on the figures
 - vctrl swung beyond the search's three fine VCO points in every run, so the bench measured one more point 40 mV outside them for the model's table: below them at typical and fast from either side (0.6261 and 0.8689 V), and above them at slow from above (0.4135 V).
 - The follower error is largest at the slow corner from either side, 7.15 mV from below against 6.15 mV from above.
 - The ripple rises from above to below at the slow corner (0.588 to 0.692 mV) and falls at the other two. Both stay under a tenth of the 8 mV row.
+
+On the 139 um floor resistor
+----------------------------
+
+``make relock-below`` ran again on commit 387d560, whose circuit is that of commit 065f61e: the 139 um floor resistor, the filter resized on 187.60 MHz/V, and the follower with 10 uA tails. The three corners ran at once, beside the last half hour of the clean-clone ``.ci/run`` of commit 3e38ee3 on the same machine; their CPU time was not measured. The figures from above are the sign-off relock runs of that ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, below
+     - typical, above
+     - slow, below
+     - slow, above
+     - fast, below
+     - fast, above
+   * - vlock_v (V)
+     - 0.6587
+     - 0.6587
+     - 0.3498
+     - 0.3498
+     - 0.8828
+     - 0.8828
+   * - first_pulse_ns (ns)
+     - 0.445
+     -
+     - 0.731
+     -
+     - 0.324
+     -
+   * - settle_us (us)
+     - 2.568
+     - 2.576
+     - 3.319
+     - 3.452
+     - 1.942
+     - 2.075
+   * - ripple_mv (mV)
+     - 0.211
+     - 0.226
+     - 0.978
+     - 0.962
+     - 0.119
+     - 0.133
+   * - model_error_pct (%)
+     - 0.001
+     - 0.001
+     - 0.002
+     - 0.002
+     - 6.437
+     - 0.001
+   * - dummy_error_mv (mV)
+     - 1.837
+     -
+     - 4.882
+     -
+     - 6.177
+     -
+
+From below, every relock row holds at every corner, with the slow corner again the slowest at 3.319 us, 0.68 us inside the 4 us row. The model settles one 0.125 us window late at the fast corner from below, which is the 6.437%; from above it now lands in the same window. The first pulse and follower error from above were not read out of the ``.ci/run`` folders for this table.

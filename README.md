@@ -15,28 +15,28 @@ ref ──► pfd ──up──► pump.discharge ─┐
 
 ## Results
 
-The VCO core with its bias and buffer is drawn (`layout/vco.py`, 117.95 um by 16.35 um, 1928.5 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. Every figure is from `.ci/run` in a clean clone of commit aba901f on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
+The VCO core with its bias and buffer is drawn (`layout/vco.py`, 123.55 um by 16.35 um, 2020.0 um^2) and its C-only extraction stands in every bench. Every other block is a schematic netlist with estimated wire loads, and the lock detector is RTL. The table gives the worst value of each row at each sign-off corner (typical: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 105 C, bcs passives), with its margin to the limit. Every figure is from `.ci/run` in a clean clone of commit 3e38ee3 on 8 cores, read from `build/signoff/angleclock/spec/values.csv` and each bench's log. signoff's table calls the transistor rows "met on the schematic" because the other blocks are schematic netlists; every bench simulates the extracted VCO, and the model takes its parameters from block runs that do.
 
 | Row | Limit | Unit | typical | slow | fast | From |
 |---|---|---|---|---|---|---|
-| lock_time | ≤ 25 | us | 11.01 (+56%) | 12.64 (+49%) | 9.77 (+61%) | model, worst of 16 phases |
-| lock_time_stretch | ≤ 12 | us | 11.01 (+8%) | 12.64 (missed, 5% over) | 9.77 (+19%) | model, worst of 16 phases |
-| phase_margin | ≥ 45 | deg | 53.19 (+18%) | 51.10 (+14%) | 53.90 (+20%) | model |
-| relock_settling | ≤ 4 | us | 2.576 (+36%) | 3.326 (+17%) | 2.075 (+48%) | extracted VCO |
-| relock_ripple | ≤ 8 | mV | 0.224 (+97%) | 0.911 (+89%) | 0.138 (+98%) | extracted VCO |
+| lock_time | ≤ 25 | us | 11.04 (+56%) | 12.70 (+49%) | 9.76 (+61%) | model, worst of 16 phases |
+| lock_time_stretch | ≤ 12 | us | 11.04 (+8%) | 12.70 (missed, 6% over) | 9.76 (+19%) | model, worst of 16 phases |
+| phase_margin | ≥ 45 | deg | 53.18 (+18%) | 50.92 (+13%) | 53.97 (+20%) | model |
+| relock_settling | ≤ 4 | us | 2.576 (+36%) | 3.452 (+14%) | 2.075 (+48%) | extracted VCO |
+| relock_ripple | ≤ 8 | mV | 0.226 (+97%) | 0.962 (+88%) | 0.133 (+98%) | extracted VCO |
 | model_agreement | ≤ 20 | % | 0.001 | 0.002 | 0.001 | model and extracted VCO |
 | lock_typical | ≤ 25 | us | 11.04 (+56%) |  |  | extracted VCO |
-| lock_transistors | ≤ 25 | us | 11.04 (+56%) | 12.79 (+49%) | 9.67 (+61%) | extracted VCO |
-| vco_reach_high | ≥ 72 | MHz | 164.99 (+129%) | 90.73 (+26%) | 249.83 (+247%) | extracted VCO |
-| vco_reach_low | ≤ 56 | MHz | 38.68 (+31%) | 24.54 (+56%) | 41.54 (+26%) | extracted VCO |
-| vco_floor | ≥ 20 | MHz | 38.54 (+93%) | 24.53 (+23%) | 38.56 (+93%) | extracted VCO |
-| vco_startup | ≤ 500 | ns | 68.06 (+86%) | 104.63 (+79%) | 61.34 (+88%) | extracted VCO |
-| period_jitter (estimate) | ≤ 30 | ps | 11.87 (+60%) | 4.063 (+86%) | 29.40 (+2.0%, inside the estimate's spread) | extracted VCO |
-| pump_follower_stability | ≤ 20 | % | 1.844 | 0.401 | 0.767 | extracted VCO |
+| lock_transistors | ≤ 25 | us | 11.04 (+56%) | 12.92 (+48%) | 9.67 (+61%) | extracted VCO |
+| vco_reach_high | ≥ 72 | MHz | 164.34 (+128%) | 90.39 (+26%) | 248.96 (+246%) | extracted VCO |
+| vco_reach_low | ≤ 56 | MHz | 37.55 (+33%) | 24.03 (+57%) | 40.14 (+28%) | extracted VCO |
+| vco_floor | ≥ 20 | MHz | 37.41 (+87%) | 24.03 (+20%) | 37.15 (+86%) | extracted VCO |
+| vco_startup | ≤ 500 | ns | 69.43 (+86%) | 106.32 (+79%) | 62.92 (+87%) | extracted VCO |
+| period_jitter (estimate) | ≤ 30 | ps | 11.88 (+60%) | 4.063 (+86%) | 29.37 (+2.1%, inside the estimate's spread) | extracted VCO |
+| pump_follower_stability | ≤ 20 | % | 1.923 | 0.374 | 0.903 | extracted VCO |
 | pump_follower_low_end | ≤ 20 | % | 0.312 | 0.000 | 0.444 | extracted VCO |
 | pump_follower_high_end | ≤ 20 | % | 0.043 | 0.443 | 0.021 | extracted VCO |
-| phase_offset | -1.5 to 1.5 | ns | -0.0553 (+96%, worst of 20) |  |  | extracted VCO |
-| locked_supply | ≤ 200 | uA | 113.61 (+43%) |  |  | extracted VCO |
+| phase_offset | -1.5 to 1.5 | ns | -0.0556 (+96%, worst of 20) |  |  | extracted VCO |
+| locked_supply | ≤ 200 | uA | 113.32 (+43%) |  |  | extracted VCO |
 | powerdown_supply | ≤ 2 | uA |  |  | 0.2798 (+86%) | extracted VCO |
 | lock_detect_bench | 0 | failures | 0 |  |  | RTL around the model |
 | lock_detect_reset | 0 | unknown outputs | 0 |  |  | RTL in Icarus |
@@ -44,18 +44,18 @@ The VCO core with its bias and buffer is drawn (`layout/vco.py`, 117.95 um by 16
 | lock_detect_setup | ≥ 0 | ns | 30.10 (worst of slow and fast) |  |  | ORFS flow |
 | lock_detect_hold | ≥ 0 | ns | 0.110 (worst of slow and fast) |  |  | ORFS flow |
 
-The model's sampled phase margin is 45.19, 45.32 and 43.59 deg; the row is the continuous-time margin (*Design review*, case R2). The model's lock-time row is the worst of 16 reference start phases, against transistor lock times of 11.04, 12.79 and 9.67 us. In the transistor lock runs the lock detector, as RTL in Icarus through ngspice's d_cosim, asserted lock 16.545 us after en at every corner, at the end of the second good 4 us window, and the final frequency was 64.0001, 64.0000 and 63.9999 MHz. The rows pump_follower_low_end and pump_follower_high_end are the project's own, the follower's overshoot at 0.25 V and at VDD - 0.25 V (*Design review*, case F3). In the run of commit aba901f the models configuration gave SIGNOFF PASS (spec 22 of 22 rows in 3808 s, faults 3 of 3 in 369 s), and the VCO's own configuration (`signoff run signoff/vco.toml`) gave SIGNOFF PASS: DRC clean, LVS match, area 1928.5 um^2, with its row of f at 0.2 V at least 72 MHz. The whole run took 69.8 minutes and 368.8 CPU minutes (record *CI time*). The relock from 20 mV below the lock voltage (`make relock-below`, record *Relock from below the lock voltage*) was recorded on the design before the filter resize and the wider follower and has not been rerun.
+The model's sampled phase margin is 45.18, 45.20 and 43.59 deg; the row is the continuous-time margin (*Design review*, case R2). The model's lock-time row is the worst of 16 reference start phases, against transistor lock times of 11.04, 12.92 and 9.67 us. In the transistor lock runs the lock detector, as RTL in Icarus through ngspice's d_cosim, asserted lock 16.545 us after en at every corner, at the end of the second good 4 us window, and the final frequency was 64.0001, 63.9996 and 64.0000 MHz. The rows pump_follower_low_end and pump_follower_high_end are the project's own, the follower's overshoot at 0.25 V and at VDD - 0.25 V (*Design review*, case F3). In the run of commit 3e38ee3 the models configuration gave SIGNOFF PASS (spec 22 of 22 rows in 3291 s, faults 3 of 3 in 326 s), and the VCO's own configuration (`signoff run signoff/vco.toml`) gave SIGNOFF PASS: DRC clean, LVS match, area 2020.0 um^2, with its row of f at 0.2 V at least 72 MHz. The whole run took 60.5 minutes and 338.5 CPU minutes (record *CI time*). The relock from 20 mV below the lock voltage (`make relock-below` on commit 387d560, record *Relock from below the lock voltage*) settles in 2.568, 3.319 and 1.942 us with 0.211, 0.978 and 0.119 mV of ripple. `make crossings` ran whole on commit 065f61e (record *Crossings*).
 
-Four planted faults, each a patch that signoff applies to a copy. All four were caught in the run of commit aba901f (the models configuration's faults check, 3 of 3, and the VCO's own):
+Four planted faults, each a patch that signoff applies to a copy. All four were caught in the run of commit 3e38ee3 (the models configuration's faults check, 3 of 3, and the VCO's own):
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `bias_reference_always_on` | the bias reference PMOS's gate on vss in place of enb, so its leg runs in power-down | powerdown_supply at fast (7.0585 uA in that run) |
-| `loop_filter_r1_segment_skipped` | the third R1 segment wired from the first one's end, so R1 is two thirds of its value | phase_margin on the model (41.92, 39.08 and 43.06 deg in that run) |
+| `loop_filter_r1_segment_skipped` | the third R1 segment wired from the first one's end, so R1 is two thirds of its value | phase_margin on the model (41.91, 38.86 and 43.17 deg in that run) |
 | `vco_layout_open_capacitor` | one ring node's capacitor left unconnected in the layout script | LVS in the VCO's configuration |
 | `lock_detect_narrow_counter` | the lock detector's fdiv counter six bits wide, so 96 edges read as 32 | lock_detect_bench (case fdiv_three_times) |
 
-Not met, and listed in `signoff/pending`: the CI time (69.8 minutes on 8 cores and 368.8 CPU minutes against 30 and 190, each lock run 54 to 63 CPU minutes against 15; record *CI time*), the VCO's reach at ff, 1.08 V, 105 C over 20 seeds (worst seed 53.21 MHz at VDD - 0.25 V, inside the specification's 56 MHz but over the 53 MHz that *Design review*, case E5, asks; record *VCO mismatch spread*), the model's lock time at slow after the filter was resized on the VCO's slope (12.64 us against the 12 us stretch row, note *Loop filter sized on a chord of the VCO table*), and the period jitter estimate at the fast corner, 29.40 ps against the 30 ps stretch row with a margin far inside the estimate's own spread (record *Period jitter estimate*). Also listed: the specification's later work (the programmable divider and the filter pre-charge), not built yet.
+Not met, and listed in `signoff/pending`: the CI time (60.5 minutes on 8 cores and 338.5 CPU minutes against 30 and 190, each lock run 49 to 55 CPU minutes against 15; record *CI time*), the loop-gain budget of the architecture at slow and at three crossings (the continuous phase margin at ss 1.08 V 105 C with bcs passives is 44.96 deg, where no row is taken; record *Crossings*), the model's lock time at slow after the filter was resized on the VCO's slope (12.70 us against the 12 us stretch row, note *Loop filter sized on a chord of the VCO table*), and the period jitter estimate at the fast corner, 29.37 ps against the 30 ps stretch row with a margin far inside the estimate's own spread (record *Period jitter estimate*). Also listed: the specification's later work (the programmable divider and the filter pre-charge), not built yet.
 
 ![Lock from enable at typical](doc/lock_typical.png)
 
