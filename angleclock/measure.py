@@ -113,7 +113,6 @@ def peak_to_peak(time, signal, start=None, stop=None):
     return values.max() - values.min()
 
 
-
 def control_step(time, clk, control, target, vdd, start, stop, name):
     """Mean control level and clk frequency over one step of a VCO sweep.
 
@@ -126,6 +125,7 @@ def control_step(time, clk, control, target, vdd, start, stop, name):
     if swing < 0.8 * vdd:
         raise MeasureError(f"{name}: clk swings {swing:.3f} V, not full swing")
     return level, frequency(time, clk, vdd / 2, start, stop)
+
 
 def skew(time, leading, lagging, level, start=None, stop=None):
     """Mean time from each rising edge of leading to the nearest rising edge of lagging.
