@@ -111,7 +111,7 @@ The plan in *ANGLECLOCK architecture* was read against the specification by revi
      - The model's lock time was one sample of a spread about 1 us wide, since the reference's start phase alone moved it from 9.43 to 10.47 us, and the model started the ring 2.5 ns after en.
      - Serious
      - The model takes the ring's measured start delay and the divider's start state, and the lock-time row is the worst of 16 reference phases over one period.
-     - The ``model`` bench prints every phase and the worst as lock_time_us. The record *Loop model*, section Lock from enable, sets the transistor lock times against the model's range. Typical and slow fall inside it, and the fast corner lies 0.90 us above its top, which is not explained yet.
+     - The ``model`` bench prints every phase and the worst as lock_time_us. In the clean-clone ``.ci/run`` of commit 3e38ee3 the transistor lock times of 11.04, 12.92 and 9.67 us lie at, 0.22 us above and 0.09 us under the model's worst phase at typical, slow and fast (*ANGLECLOCK datasheet*, section Loop model).
    * - E3
      - The detector bench read a committed parameter file, which goes stale when any block changes.
      - Serious

@@ -15,7 +15,7 @@ Method
 
 The change of a noise voltage over a window tau weights its power density by 4 sin^2(pi f tau) (``angleclock.jitter.window_rms``). On a node that behaves as a capacitor over the window, this is the noise current's charge over tau divided by the capacitance, so noise much slower than the window drops out, and neither the node's own bandwidth nor a lower integration limit sets the figure. The window is one stage delay, a tenth of the clock period (1.56 ns). At a tenth of the clock frequency the weight is already 0.004.
 
-The shared share of each node is the power difference between the two runs. Each edge's own share and shared share are divided by the node's slope. The own shares are independent from edge to edge and add in power. The shared shares add as amplitudes over the ten edges (``angleclock.jitter.coherent_period_jitter``), which bounds the correlated part from above. The bench prints this sum as ``period_jitter_ps``.
+The shared share of each node is the power difference between the two runs. Each edge's own share and shared share are divided by the node's slope. The own shares are independent from edge to edge and add in power. The shared shares add as amplitudes over the ten edges (``angleclock.jitter.coherent_period_jitter``), as if fully correlated. The bench prints this sum as ``period_jitter_ps``.
 
 The earlier slope method is kept beside it as a cross-check: each node's noise density is integrated from a lower limit to 100 GHz, and the ten edge displacements are taken as independent (``angleclock.jitter.band_rms`` and ``period_jitter``). The bench prints it with the lower limit at a tenth of the clock frequency (``slope_jitter_ps``, the bench's figure until this record), at a fifth and at a twentieth.
 
@@ -84,11 +84,12 @@ What the cross-check shows
 
 - The slope method depends on its lower limit. From f/5 to f/20 it moves by -13% to +9% at typical, -24% to +22% at slow and -17% to +11% at fast, because each node's noise bandwidth lies near that limit (about 5, 18 and 10 MHz on n1 at slow, typical and fast, read by hand from the stored spectra). The stage-delay estimate does not depend on it.
 - The spread between the corners does not come from the lower limit. The stage-delay estimate spreads about as widely (4.07 to 29.54 ps). The high-frequency asymptote of each node's density, S_v (2 pi f)^2, is the noise current density over C^2 and does not depend on the node's output resistance. At 1 GHz on n1 it is 469, 2873 and 6208 V^2/s^2 per Hz at slow, typical and fast, 13 times as high at fast as at slow. The MIM capacitance explains at most 1.5 times of that (1.1 at wcs, 0.9 at bcs), so the stage's noise current at its switching point differs about 9 times between those corners, not the 1.6 times that equal slopes alone would give. These densities were read by hand from the bench's stored spectra (``noise_n1.wrdata``) and are not printed by the bench.
-- The shared bias noise matters only at the fast corner. There its rms is about half of the node's noise over a stage delay, and adding it coherently raises the estimate from 16.77 to 29.54 ps. At typical it adds 1.4 ps, and at slow nothing.
+- In the estimate the shared bias noise matters only at the fast corner. There its rms is about half of the node's noise over a stage delay, and adding it coherently raises the estimate from 16.77 to 29.54 ps.
+- The estimate takes the bias noise as a voltage on each ring node over one stage delay, while in the running ring the starving current's noise moves the delay of every stage and acts as frequency noise, so the estimate finds almost none of the shared bias noise at typical and slow and can therefore understate the period jitter there.
 
 The 30 ps stretch row
 ---------------------
 
-At typical and slow every form of the estimate meets the stretch row, by 42% or more (at most 17.18 ps). At the fast corner the bench's figure is 29.54 ps, 1.5% under the row, with the shared share taken as fully coherent, an upper bound. With the shared share independent the figure is 16.77 ps, and the slope method gives 25.23 to 33.81 ps over its lower limit. That 1.5% is far smaller than the spread between these forms, so at the fast corner the estimate shows neither that the stretch row is met nor that it is missed. A stretch row gates nothing, and the fast corner stays listed in ``signoff/pending``.
+At typical and slow every form of the estimate meets the stretch row, by 42% or more (at most 17.18 ps). At the fast corner the bench's figure is 29.54 ps, 1.5% under the row, with the shared share taken as fully coherent. With the shared share independent the figure is 16.77 ps, and the slope method gives 25.23 to 33.81 ps over its lower limit. That 1.5% is far smaller than the spread between these forms, so at the fast corner the estimate shows neither that the stretch row is met nor that it is missed. A stretch row gates nothing, and the fast corner stays listed in ``signoff/pending``.
 
 An earlier form of the bench held the stage's input with an ideal source. It gave 9.5 ps at typical and 12.8 ps at fast, and its operating point failed at the slow corner. Those figures had the bias-line loop described above and are not used.

@@ -44,7 +44,7 @@ The VCO core with its bias and buffer is drawn (`layout/vco.py`, 123.55 um by 16
 | lock_detect_setup | ≥ 0 | ns | 30.10 (worst of slow and fast) |  |  | ORFS flow |
 | lock_detect_hold | ≥ 0 | ns | 0.110 (worst of slow and fast) |  |  | ORFS flow |
 
-The model's sampled phase margin is 45.18, 45.20 and 43.59 deg; the row is the continuous-time margin (*Design review*, case R2). The model's lock-time row is the worst of 16 reference start phases, against transistor lock times of 11.04, 12.92 and 9.67 us. In the transistor lock runs the lock detector, as RTL in Icarus through ngspice's d_cosim, asserted lock 16.545 us after en at every corner, at the end of the second good 4 us window, and the final frequency was 64.0001, 63.9996 and 64.0000 MHz. The rows pump_follower_low_end and pump_follower_high_end are the project's own, the follower's overshoot at 0.25 V and at VDD - 0.25 V (*Design review*, case F3). In the run of commit 3e38ee3 the models configuration gave SIGNOFF PASS (spec 22 of 22 rows in 3291 s, faults 3 of 3 in 326 s), and the VCO's own configuration (`signoff run signoff/vco.toml`) gave SIGNOFF PASS: DRC clean, LVS match, area 2020.0 um^2, with its row of f at 0.2 V at least 72 MHz. The whole run took 60.5 minutes and 338.5 CPU minutes (record *CI time*). The relock from 20 mV below the lock voltage (`make relock-below` on commit 387d560, record *Relock from below the lock voltage*) settles in 2.568, 3.319 and 1.942 us with 0.211, 0.978 and 0.119 mV of ripple. `make crossings` ran whole on commit 065f61e (record *Crossings*).
+The model's sampled phase margin is 45.18, 45.20 and 43.59 deg; the row is the continuous-time margin (*Design review*, case R2). The model's lock-time row is the worst of 16 reference start phases, against transistor lock times of 11.04, 12.92 and 9.67 us. In the transistor lock runs the lock detector, as RTL in Icarus through ngspice's d_cosim, asserted lock 16.545 us after en at every corner, at the end of the second good 4 us window, and the final frequency was 64.0001, 63.9996 and 64.0000 MHz. The rows pump_follower_low_end and pump_follower_high_end are the project's own, the follower's overshoot at 0.25 V and at VDD - 0.25 V (*Design review*, case F3). In the run of commit 3e38ee3 the models configuration gave SIGNOFF PASS (spec 22 of 22 rows in 3291 s, faults 3 of 3 in 326 s), and the VCO's own configuration (`signoff run signoff/vco.toml`) gave SIGNOFF PASS: DRC clean, LVS match, area 2020.0 um^2, with its row of f at 0.2 V at least 72 MHz. The whole run took 60.5 minutes and 338.5 CPU minutes (record *CI time*). The relock rows start from both filter nodes at the lock voltage ± 20 mV with the first reference edge on the first fdiv edge, so with no initial phase error, and with the reference a quarter period late the relock at the slow corner takes longer than 4 us. The relock from 20 mV below the lock voltage (`make relock-below` on commit 387d560, record *Relock from below the lock voltage*) settles in 2.568, 3.319 and 1.942 us with 0.211, 0.978 and 0.119 mV of ripple. `make crossings` ran whole on commit 065f61e (record *Crossings*).
 
 Four planted faults, each a patch that signoff applies to a copy. All four were caught in the run of commit 3e38ee3 (the models configuration's faults check, 3 of 3, and the VCO's own):
 
